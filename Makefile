@@ -1,0 +1,51 @@
+# ticquad build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/%.spice)
+
+.PHONY: all netlist cosim test signoff wake-tt kick-scaling clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# Netlist one leaf as a subcircuit
+build/%.spice: xschem/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build -N $*.spice $<
+	@test -s $@
+
+build:
+	mkdir -p build
+
+include mk/cosim.mk
+
+# Measurement code tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off on every configuration
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# Typical wake-up of the whole macro
+wake-tt: all
+	signoff sim signoff/ticquad.toml wake --corner tt
+
+# Wake-up with the kick scaled by 0.1 and 10, recorded in runs/
+kick-scaling: all
+	@mkdir -p runs
+	$(PYTHON) benches/kick_scaling.py runs/kick_scaling.txt
+
+clean:
+	rm -rf build

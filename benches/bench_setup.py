@@ -1,0 +1,133 @@
+"""Deck parts and ngspice runs shared by the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TAG = "BENCH"
+SEARCH_SOURCES = f".include {ROOT / 'benches' / 'band_sources.spice'}"
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or printed no result."""
+
+
+def environment():
+    """Return the sign-off settings of this run."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def schedule_sources(steps, edge=0.2e-9):
+    """Return bank and tuning sources that step through (start, code, vtune) settings."""
+    lines = []
+    for name, value in [
+        ("vtune", lambda code, vtune: f"{vtune:g}"),
+        ("vbank0", lambda code, vtune: f"{{vddd*{code & 1}}}"),
+        ("vbank1", lambda code, vtune: f"{{vddd*{(code >> 1) & 1}}}"),
+        ("vbank2", lambda code, vtune: f"{{vddd*{(code >> 2) & 1}}}"),
+    ]:
+        points = []
+        for index, (start, code, vtune) in enumerate(steps):
+            if index:
+                points.append(f"{start:.6e} {previous}")
+            level = value(code, vtune)
+            points.append(f"{(start + edge) if index else 0:.6e} {level}")
+            previous = level
+        drive = "tune_drive" if name == "vtune" else name[1:] + "_drive"
+        lines.append(f"{name} {drive} 0 pwl({' '.join(points)})")
+    lines += ["rtune tune_drive vtune_pin 1k"] + [f"rbank{bit} bank{bit}_drive bank{bit} 1k" for bit in range(3)]
+    return "\n".join(lines)
+
+
+def macro_deck(settings, title, sources, body, control, options=""):
+    """Return a deck with the macro enabled at the start, its sources and its mixer loads.
+
+    ``sources`` drives the pins vtune_pin and bank0 to bank2 through their source impedance.
+    """
+    library = ROOT / "build" / "cosim" / "wake_cosim.so"
+    if not library.exists():
+        raise BenchError(f"{library} is missing; run make first")
+    return f"""* {title}
+.include {settings['SIGNOFF_HEADER']}
+.include {settings['SIGNOFF_NETLIST']}
+.include {ROOT / 'spice' / 'ticquad.spice'}
+.include {ROOT / 'spice' / 'tank_inductor.spice'}
+.option noopiter reltol=1e-4 abstol=1e-13 {options}
+
+* Supplies and reference current, with the macro enabled at the start
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+ven en_drive 0 pwl(0 0 0.5n 0 0.65n {{vddd}})
+ren en_drive en 50
+iref 0 iref pwl(0 0 0.5n 0 1.5n 20u)
+riref iref 0 1meg
+ciref iref 0 100f
+
+* Reference clock
+vclk clk_drive 0 pulse(0 {{vddd}} 4.925n 150p 150p 12.35n 25n)
+rclk clk_drive refclk 50
+
+* Tuning and bank code
+{sources}
+
+* Macro
+xdut vdda 0 vddd iref refclk en ready vtune_pin bank0 bank1 bank2 lo_ip lo_in lo_qp lo_qn ticquad
+cready ready 0 20f
+.model wake_seq d_cosim(simulation="{library}" delay=300p)
+
+* Mixer quads as the LO load
+xmix_i lo_ip lo_in rf_p rf_n if_ip if_in 0 mixer_quad
+xmix_q lo_qp lo_qn rf_p rf_n if_qp if_qn 0 mixer_quad
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+rif_ip if_ip 0 1k
+rif_in if_in 0 1k
+rif_qp if_qp 0 1k
+rif_qn if_qn 0 1k
+
+{body}
+
+.control
+set num_threads=1
+set numdgt=12
+{control}
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_text, name, workdir):
+    """Write and run one deck, and return its tagged result lines."""
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"{name}: running ngspice", flush=True)
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True, check=False
+    )
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*Error", line)]
+    if errors:
+        raise BenchError(f"{name}: ngspice reported '{errors[0].strip()}'; see {log}")
+    rows = []
+    for line in result.stdout.splitlines():
+        if line.startswith(TAG + " "):
+            fields = dict(item.split(":", 1) for item in line.split()[1:])
+            rows.append({key: float(value) for key, value in fields.items()})
+    return rows
+
+
+def fail(error):
+    """Report a failed bench and return its exit status."""
+    print(f"error: {error}", file=sys.stderr)
+    return 1

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second review of the plan and the
+specification added four more cases. Each failing case below was worked through the plan, and
+the table gives its severity, the fix that is in the design, and the test or run that covers it
+with the result it gave. Results come from ``signoff run signoff/ticquad.toml`` of 2026-12-22 on
+the schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - 1
+     - high
+     - Coupling into the gate node adds almost no phase, so both quadrature modes have nearly
+       equal loop gain and a kick can start the Q-leading mode.
+     - Coupling into the Colpitts source nodes, with C2 equal to C1 so that those nodes stay
+       resistive enough for the lead.
+     - quad, started in the Q-leading mode, rows quadrature and quadrature_mismatch: I leads Q by
+       88.1 to 91.4 deg at every corner and tuning end. With C2 at twice C1 the Q-leading mode
+       held for 200 ns at ss_cold (design notes).
+   * - 2
+     - high
+     - Varactor mismatch at a weak coupling gives 5 to 10 deg of quadrature error for the worst
+       of 16 samples.
+     - Coupling strength near 1 (0.8 pF per path), 2 nH inductor, every tank load on all four
+       nodes.
+     - quadrature_mismatch, 16 seeds at VTUNE 0 and 1.8 V: 88.1 to 90.8 deg.
+   * - 3
+     - high
+     - A root-sum-square quadrature budget hides systematic errors that keep their sign.
+     - Systematic 1.0 deg added linearly, random held to 1.7 deg sigma.
+     - quadrature_mismatch as above. The buffer alone measured 0.81 deg sigma per buffer at
+       ss_cold in a block run, at its 0.8 deg budget.
+   * - 4
+     - high
+     - A cascoded tail and a diode-connected nfet leave too little headroom for the swing at
+       ss_cold.
+     - Single long-channel tail at about 0.25 V, 0.1 V source resistor, nfet gate from a
+       res_high_po divider, buffers that square 0.4 Vpp.
+     - swing row: at least 1.67 Vpp at the mixer gates at every corner.
+   * - 5
+     - medium
+     - 2.5 mA per core would drive far more swing than the headroom allows.
+     - Core current set for the voltage-limited swing: about 2.4 mA per core gives 0.76 to
+       1.12 Vpp across each tank at the four corners.
+     - active_power 13.97 mW at tt; phase_noise estimate at most -113.6 dBc/Hz.
+   * - 6
+     - high
+     - A kick at bias release decays before the tail has gain, so start-up rests on the bias ramp
+       and integration error.
+     - The wake bench kicks sqrt(kT C) charge once the tail is within 2% (45 ns after EN, 60 ns
+       with IREF late), at reltol 1e-4.
+     - wake: 176.6 to 201.6 ns. The kick-scaling run is a make target; its record is in
+       runs/kick_scaling.txt.
+   * - 7
+     - high
+     - With the bias released after the synchroniser, the clock grid leaves almost no slack.
+     - bias_en straight from EN, fast charge until the synchroniser sees EN and two cycles more.
+     - wake, first wake-up with EN 1 ns after a REFCLK edge: READY 174.6 ns after EN at tt.
+   * - 8
+     - high
+     - The detector filter and the comparator latch keep their state through power-down, so a
+       second wake-up raises READY with no oscillation.
+     - Power-down discharges RECT and THR and resets the latch to det = 0; the sequencer clears
+       while EN is low.
+     - wake, second wake-up after 113 ns of power-down with IREF 20 ns late: READY only after the
+       frequency is within 0.5% of the first wake-up's value; function 1 at every corner.
+   * - 9
+     - medium
+     - A buffer whose first inverter loses its supply in power-down lets the LO outputs float up.
+     - The first inverter keeps its supply, its input is pulled low, the feedback path is opened.
+     - sleep: every LO output within 2 uV of VSSA at ff_hot.
+   * - 10
+     - high
+     - Off pfets of the buffers and tails leak beyond 1 uA at ff_hot.
+     - Output pfets at L = 0.18, hvt switches, three off devices in each core stack.
+     - sleep_current: 0.30 uA at ff_hot.
+   * - 11
+     - medium
+     - A ready gate inside the RTL falls through the bridge delays, past 2 ns.
+     - READY is the sequencer's ready ANDed with EN in a transistor gate; every bridge has its
+       delays set.
+     - function (READY falls within 2 ns of EN): met at every corner; seq bench, 0.41 ns through
+       the bridges.
+   * - 12
+     - medium
+     - Rectifier and replica sit too low for an nfet-input comparator at ss_cold.
+     - pfet input pair in the StrongARM.
+     - wake at ss_cold: 176.6 ns; a block run resolved 5 mV in 1.42 ns at ss_cold.
+   * - 13
+     - medium
+     - With the varactor gate at the tank common mode, the C-V knee falls near 0.4 V of VTUNE.
+     - Varactors AC-coupled with their gates at VVAR, two thirds of VDDA, so the knee sits near
+       mid-tune.
+     - tuning: 15.9 to 37.1 MHz of margin at the four corners, on the schematic.
+   * - 14
+     - medium
+     - The CPU budget leaves nothing for faults and the real run counts.
+     - Faults aim at the quad bench, benches search the bank code in one run, and each bench's
+       CPU time is in the README.
+     - The whole sign-off, fault included, took 138 CPU minutes (18 minutes on 8 cores).
+   * - 15
+     - high
+     - An EN low pulse shorter than one REFCLK cycle, or a sleep with REFCLK stopped, leaves the
+       state machine ready, so READY returns with no LO.
+     - Synchroniser, state machine and counter cleared asynchronously while EN is low, released
+       through the synchroniser.
+     - seq_short_low and seq_clock_stopped: 1. Copies with a synchronous clear failed both.
+   * - 16
+     - high
+     - With EN just before a REFCLK edge, fast charge ends after 25 ns, which the tail needs in
+       full at ss_hot, and the wake bench only used the easy clock phase.
+     - fast_charge held two REFCLK cycles past the synchroniser; the second wake-up of the wake
+       bench has EN 1 ns before an edge and IREF 20 ns late, and wake_ns takes the later of the
+       two wake-ups.
+     - seq_normal: 1; bias_start 32.7 to 42.8 ns; wake: 201.6 ns at ss_hot, set by the second
+       wake-up.
+   * - 17
+     - high
+     - Quadrature, swing and phase noise can pass at a bank code that misses the band at the
+       corner.
+     - quad, pnoise and wake search the code with the widest band margin at each corner and
+       sample; quad measures swing at the VTUNE that gives 2.4835 GHz where no VTUNE is set.
+     - Codes found: 2 at ss_cold and ss_hot, 3 at tt, 5 at ff_hot; swing 1.67 Vpp at least.
+   * - 18
+     - high
+     - Before the detector has bias, a small comparator offset gives det = 1 and READY rises
+       with no LO.
+     - The decision passes a transistor gate with BIAS_OK, which needs the mirrored reference
+       current.
+     - no_reference, with IREF missing and an offset of each sign: READY stays low at every
+       corner. A copy with BIAS_OK tied high raised READY at tt (offset of +, comparator
+       decision 1).

@@ -1,0 +1,291 @@
+"""Phase noise estimate from the impulse sensitivity function."""
+
+import argparse
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import WaveformError, crossings, read_wrdata, resolve_path
+
+
+@dataclass
+class Isf:
+    """Impulse sensitivity function of one noise source.
+
+    ``c`` holds c_0 .. c_M and ``theta`` the phases theta_0 .. theta_M of
+
+        Gamma(x) = c_0 / 2 + sum_n c_n cos(n x + theta_n)
+
+    so c_0 is twice the mean of Gamma and c_n (n >= 1) is the amplitude of
+    harmonic n. ``gamma`` holds the samples at x = 2 pi j / N, and
+    ``q_max`` is the charge that normalised them.
+    """
+
+    c: np.ndarray
+    theta: np.ndarray
+    gamma: np.ndarray
+    q_max: float
+
+    @property
+    def mean(self):
+        return 0.5 * self.c[0]
+
+    @property
+    def rms(self):
+        """Return Gamma_rms over the samples."""
+        return float(np.sqrt(np.mean(self.gamma**2)))
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=float)
+        harmonics = np.arange(1, len(self.c))
+        terms = self.c[1:] * np.cos(np.multiply.outer(x, harmonics) + self.theta[1:])
+        return self.mean + terms.sum(axis=-1)
+
+
+@dataclass
+class NoiseSource:
+    """One noise current between a node pair, with its sensitivity function.
+
+    ``density`` is the one-sided white current-noise density in A^2/Hz, as
+    .noise gives it at the bias point. ``flicker_corner_hz`` is the corner
+    of its 1/f noise, or zero for a source without one.
+    """
+
+    name: str
+    density: float
+    isf: Isf
+    flicker_corner_hz: float = 0.0
+
+
+def phase_shift(reference_time, reference, perturbed_time, perturbed, start, stop, min_cycles=2):
+    """Return the lasting phase shift of a perturbed run, in radians.
+
+    Both runs start from the same state and carry one differential signal.
+    The shift is measured from the zero crossings of the reference in
+    [start, stop], which must lie after the amplitude disturbance of the
+    injection has decayed. Each reference crossing is paired with the
+    nearest perturbed crossing of the same edge, and the mean time
+    difference is converted with omega_0 of the reference. The shift is
+    positive when the perturbed run leads, that is, crosses earlier, as a
+    positive phi does in cos(omega_0 t + phi). Raise WaveformError when the
+    window holds fewer than ``min_cycles`` full cycles or a pair differs by
+    a quarter period or more, where the pairing is ambiguous.
+    """
+    reference_time = np.asarray(reference_time, dtype=float)
+    perturbed_time = np.asarray(perturbed_time, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    perturbed = np.asarray(perturbed, dtype=float)
+    for time, name in ((reference_time, "reference"), (perturbed_time, "perturbed run")):
+        if not (time[0] <= start < stop <= time[-1]):
+            raise WaveformError(
+                f"window {start:.6g} to {stop:.6g} s is outside the {name}, {time[0]:.6g} to {time[-1]:.6g} s"
+            )
+
+    # Take the period of the reference
+    rising = crossings(reference_time, reference, 0.0, "rising", "cubic")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) - 1 < min_cycles:
+        raise WaveformError(
+            f"window {start:.6g} to {stop:.6g} s holds {max(len(rising) - 1, 0)} full cycles, {min_cycles} are needed"
+        )
+    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+
+    # Pair the crossings of each edge
+    delays = []
+    for edge in ("rising", "falling"):
+        own = crossings(reference_time, reference, 0.0, edge, "cubic")
+        own = own[(own >= start) & (own <= stop)]
+        other = crossings(perturbed_time, perturbed, 0.0, edge, "cubic")
+        if len(other) == 0:
+            raise WaveformError("perturbed run does not cross zero")
+        nearest = np.abs(other[None, :] - own[:, None]).argmin(axis=1)
+        delays.extend(other[nearest] - own)
+    delays = np.array(delays)
+    if np.abs(delays).max() >= 0.25 * period:
+        raise WaveformError(
+            f"perturbed crossings move by {np.abs(delays).max():.3g} s, a quarter period or more,"
+            " so the injected charge is too large"
+        )
+
+    return float(-2 * np.pi * delays.mean() / period)
+
+
+def isf_coefficients(phase_shifts, charge, q_max, harmonics=None):
+    """Return the sensitivity function sampled by charge injection.
+
+    ``phase_shifts`` holds N lasting phase shifts (radians) for a charge
+    ``charge`` (coulomb) injected at phases x_j = 2 pi j / N of one period,
+    positive when it flows into the first node of the source's pair.
+    Following equation (1.2) of "Design of Low Phase Noise Quadrature VCO
+    and High Gain Down Conversion Mixer", section 1.2, each sample is
+    Gamma(x_j) = dphi_j q_max / dq. ``q_max`` is the maximum charge swing
+    at the node, the node capacitance times the peak (not peak-to-peak)
+    voltage across it. Its value cancels in :func:`sideband_power`, so it
+    changes the printed Gamma but never L. The charge must be small against
+    q_max for the response to be linear.
+
+    The coefficients follow Gamma(x) = c_0 / 2 + sum c_n cos(n x + theta_n),
+    the form under which equations (1.12) to (1.14) of that section agree.
+    ``harmonics`` (M) defaults to the highest one below N / 2, and no more
+    can be resolved from N samples.
+    """
+    phase_shifts = np.asarray(phase_shifts, dtype=float)
+    count = len(phase_shifts)
+    highest = (count - 1) // 2
+    if harmonics is None:
+        harmonics = highest
+    if count < 3 or harmonics > highest or harmonics < 0:
+        raise ValueError(f"{count} samples resolve harmonics up to {highest}, {harmonics} were asked for")
+    if not charge > 0 or not q_max > 0:
+        raise ValueError("charge and q_max must be positive")
+    if not np.all(np.isfinite(phase_shifts)):
+        raise ValueError("phase shifts hold a value that is not finite")
+
+    gamma = phase_shifts * q_max / charge
+    spectrum = np.fft.rfft(gamma)[: harmonics + 1] / count
+    c = 2 * np.abs(spectrum)
+    theta = np.angle(spectrum)
+
+    # Keep the sign of the DC term, which (1.18) defines as a plain mean
+    c[0] = 2 * spectrum[0].real
+    theta[0] = 0.0
+    return Isf(c, theta, gamma, float(q_max))
+
+
+def sideband_power(source, offset_hz):
+    """Return one source's sideband power relative to the carrier, per Hz (linear).
+
+    This is equation (1.12) of "Design of Low Phase Noise Quadrature VCO and
+    High Gain Down Conversion Mixer", section 1.2:
+
+        L = (c_0^2 + 2 sum c_n^2) i_n^2 / (8 q_max^2 dw^2)
+
+    with i_n^2 the one-sided white density in A^2/Hz and dw = 2 pi f in
+    rad/s. The factor 2 on the harmonics counts the noise at both
+    n w_0 + dw and n w_0 - dw. With Parseval's relation (1.13) it equals
+    (1.14), Gamma_rms^2 i_n^2 / (2 q_max^2 dw^2). The thesis prints c_0 as
+    the mean of Gamma in (1.5) and (1.18), but (1.13) and (1.14) hold only
+    when the mean is c_0 / 2, and that is the form used here. Flicker noise
+    enters through the c_0 term alone, as in (1.15) and (1.16), by raising
+    the density near DC to i_n^2 (1 + f_corner / f). The result is an
+    estimate, because the densities are stationary ones from .noise at the
+    bias point and the noise modulating function of (1.19) and (1.20) is
+    left out.
+    """
+    if not offset_hz > 0:
+        raise ValueError("offset must be positive")
+    if not source.density >= 0:
+        raise ValueError(f"{source.name}: noise density must not be negative")
+    isf = source.isf
+    omega = 2 * np.pi * offset_hz
+    dc = isf.c[0] ** 2 * (1.0 + source.flicker_corner_hz / offset_hz)
+    harmonics = 2 * np.sum(isf.c[1:] ** 2)
+    return float((dc + harmonics) * source.density / (8 * isf.q_max**2 * omega**2))
+
+
+def phase_noise_dbc(sources, offset_hz):
+    """Return the phase noise estimate L(offset) in dBc/Hz, summed over sources."""
+    sources = list(sources)
+    if not sources:
+        raise ValueError("no noise source given")
+    total = sum(sideband_power(source, offset_hz) for source in sources)
+    if not total > 0:
+        raise ValueError("total sideband power is zero")
+    return float(10 * np.log10(total))
+
+
+def estimate_from_manifest(path, log=print):
+    """Return the phase noise estimate and offset described by a TOML manifest.
+
+    The manifest holds ``offset_hz``, ``reference`` (the unperturbed
+    wrdata file), ``signal`` (the two vectors of the differential signal)
+    and ``window_ns`` (start and stop of the measuring window). Each
+    ``[[source]]`` table holds ``name``, ``density`` (A^2/Hz), ``charge``
+    and ``q_max`` (coulomb), ``runs`` (the N perturbed files in order of
+    injection phase) and optionally ``flicker_corner_hz``. Paths are taken
+    relative to the manifest.
+    """
+    with open(path, "rb") as handle:
+        manifest = tomllib.load(handle)
+    folder = os.path.dirname(os.path.abspath(path))
+
+    def load(name):
+        return read_wrdata(os.path.join(folder, name), min_points=3)
+
+    try:
+        offset = float(manifest["offset_hz"])
+        positive, negative = manifest["signal"]
+        start, stop = (value * 1e-9 for value in manifest["window_ns"])
+        entries = manifest["source"]
+    except (KeyError, ValueError, TypeError) as error:
+        raise WaveformError(f"{path}: manifest lacks or garbles {error}") from error
+
+    # Read the unperturbed run
+    reference = load(manifest["reference"])
+    reference_signal = reference.differential(positive, negative)
+
+    # Build each source from its injections
+    sources = []
+    for entry in entries:
+        name = entry["name"]
+        shifts = []
+        for run in entry["runs"]:
+            perturbed = load(run)
+            shifts.append(
+                phase_shift(
+                    reference.time,
+                    reference_signal,
+                    perturbed.time,
+                    perturbed.differential(positive, negative),
+                    start,
+                    stop,
+                )
+            )
+        isf = isf_coefficients(shifts, float(entry["charge"]), float(entry["q_max"]))
+        source = NoiseSource(name, float(entry["density"]), isf, float(entry.get("flicker_corner_hz", 0.0)))
+        sources.append(source)
+        log(
+            f"pnoise estimate: {name}, {len(shifts)} phases, Gamma_rms {isf.rms:.4f},"
+            f" Gamma mean {isf.mean:.4f}, {10 * np.log10(sideband_power(source, offset)):.2f} dBc/Hz"
+        )
+
+    return phase_noise_dbc(sources, offset), offset
+
+
+def figure_name(offset_hz):
+    """Return the figure name for an offset, such as pn_1mhz_dbc."""
+    for scale, unit in ((1e6, "mhz"), (1e3, "khz"), (1.0, "hz")):
+        if offset_hz >= scale:
+            return f"pn_{offset_hz / scale:g}{unit}_dbc".replace(".", "p")
+    raise ValueError("offset must be positive")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.phase_noise",
+        description="Print the phase noise estimate of a set of charge-injection runs.",
+    )
+    parser.add_argument("manifest", help="TOML manifest, relative to $SIGNOFF_DIR when that is set")
+    options = parser.parse_args(argv)
+
+    try:
+        path = resolve_path(options.manifest)
+        print(f"pnoise: reading {path}")
+        level, offset = estimate_from_manifest(path)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:
+        print(f"pnoise: error: {error}", file=sys.stderr)
+        return 1
+
+    print(
+        f"pnoise: estimate at {offset:g} Hz offset from the impulse sensitivity function"
+        " and stationary .noise densities"
+    )
+    print(f"{figure_name(offset)} = {level:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+* ticquad quadrature LO macro
+
+* Interface gates on VDDD
+.subckt tq_inv a y vdd vss wn=0.5 wp=1
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends tq_inv
+
+.subckt tq_nand2 a b y vdd vss wn=1 wp=1
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends tq_nand2
+
+.subckt tq_nor2 a b y vdd vss wn=0.5 wp=2
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends tq_nor2
+
+* Macro
+* The d_cosim model wake_seq is defined by the deck that instantiates the
+* macro, because its library path is the project root's.
+.subckt ticquad VDDA VSSA VDDD IREF REFCLK EN READY VTUNE BANK0 BANK1 BANK2
++ LO_IP LO_IN LO_QP LO_QN
+
+* Bias, core and tanks
+xbias VDDA VSSA IREF bias_en fast vtail vbp vvar vbn bias_ok bias_cell
+xcore VDDA VSSA vtail vbp vvar VTUNE BANK0 BANK1 BANK2 ip in qp qn qvco_core
+xtank_i ip in tank_inductor
+xtank_q qp qn tank_inductor
+
+* LO buffers, one per phase
+xbuf_ip VDDA VSSA bias_en ip LO_IP lo_buffer
+xbuf_in VDDA VSSA bias_en in LO_IN lo_buffer
+xbuf_qp VDDA VSSA bias_en qp LO_QP lo_buffer
+xbuf_qn VDDA VSSA bias_en qn LO_QN lo_buffer
+
+* Estimated wire loads of the tank routes and the LO routes to the pins
+cw_ip ip VSSA 15f
+cw_in in VSSA 15f
+cw_qp qp VSSA 15f
+cw_qn qn VSSA 15f
+cw_loip LO_IP VSSA 20f
+cw_loin LO_IN VSSA 20f
+cw_loqp LO_QP VSSA 20f
+cw_loqn LO_QN VSSA 20f
+
+* Amplitude detector and comparator
+xdet VDDA VSSA bias_en vbn ip in qp qn rect thr amp_detector
+xcmp VDDA VSSA cmp_clk rect thr bias_en det strongarm
+
+* Pin receivers
+xrx_clk1 REFCLK refclk_b VDDD VSSA tq_inv wn=1 wp=2
+xrx_clk2 refclk_b refclk_d VDDD VSSA tq_inv wn=1 wp=2
+xrx_en1 EN en_b VDDD VSSA tq_inv wn=1 wp=2
+xrx_en2 en_b en_d VDDD VSSA tq_inv wn=1 wp=2
+
+* Detector decision, forced low until the bias reports its reference
+xdet_gate det bias_ok det_n VDDD VSSA tq_nand2 wn=1 wp=1
+xdet_inv det_n det_d VDDD VSSA tq_inv wn=0.5 wp=1
+
+* Sequencer between its bridges
+abridge_in [refclk_d en_d det_d] [seq_refclk seq_en seq_det] seq_adc
+aseq [seq_refclk seq_en seq_det] [seq_bias_en seq_fast seq_clken seq_ready] wake_seq
+abridge_out [seq_bias_en seq_fast seq_clken seq_ready] [bias_en_o fast_o clken_o ready_o] seq_dac
+.model seq_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
+.model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p)
+
+* Control drivers: bias_en fans out to the bias cell, buffers, detector and comparator
+xdrv_bias1 bias_en_o bias_en_b VDDD VSSA tq_inv wn=1 wp=2
+xdrv_bias2 bias_en_b bias_en VDDD VSSA tq_inv wn=4 wp=8
+xdrv_fast1 fast_o fast_b VDDD VSSA tq_inv wn=0.5 wp=1
+xdrv_fast2 fast_b fast VDDD VSSA tq_inv wn=1 wp=2
+
+* Comparator clock: det_clk_en while REFCLK is low
+xdrv_clken clken_o clken_b VDDD VSSA tq_inv wn=0.5 wp=1
+xcmp_clk clken_b refclk_d cmp_clk VDDD VSSA tq_nor2 wn=1 wp=4
+
+* READY is the sequencer's ready gated by EN, so it falls without the bridge delay
+xready_gate ready_o en_d ready_n VDDD VSSA tq_nand2 wn=2 wp=2
+xready_drv ready_n READY VDDD VSSA tq_inv wn=2 wp=4
+.ends ticquad
