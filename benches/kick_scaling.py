@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.waveform import crossings, read_wrdata  # noqa: E402
+from measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 SCALES = (0.1, 1.0, 10.0)
 ONSET_VPP = 0.1
@@ -27,7 +27,10 @@ def wake_ns(scale):
     found = re.search(r"\bwake_ns=([-0-9.e+]+)", result.stdout)
     if result.returncode != 0 or not found:
         raise RuntimeError(f"kick {scale:g}: no wake_ns\n{result.stdout}{result.stderr}")
-    record = out / "spec" / "wake" / "tt" / "wake.txt"
+    records = sorted(out.glob("spec/wake/*/wake.txt"))
+    if len(records) != 1:
+        raise RuntimeError(f"kick {scale:g}: expected one wake record under {out}, found {len(records)}")
+    record = records[0]
     growth = (onset_ns(record, ONSET_VPP) - onset_ns(record, ONSET_VPP / 10)) / math.log(10)
     return float(found.group(1)), onset_ns(record), growth
 
@@ -48,7 +51,7 @@ def main(record):
     try:
         with ThreadPoolExecutor(len(SCALES)) as pool:
             results = dict(zip(SCALES, pool.map(wake_ns, SCALES)))
-    except RuntimeError as error:
+    except (RuntimeError, WaveformError) as error:
         print(f"kick scaling: error: {error}", file=sys.stderr)
         return 1
 

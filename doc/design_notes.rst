@@ -41,6 +41,18 @@ Time step at the comparator clock
    At the default reltol of 1e-3 the transient stopped at the first comparator clock edge with
    "timestep too small" on a varactor node. The macro decks run at reltol 1e-4 or tighter.
 
+Start-up set by the bias release, not by the kick
+   The wake bench kicks the tank with sqrt(kT C) charge once the tail is within 2%, 45 ns after
+   EN. The run of make kick-scaling (runs/kick_scaling.txt) scaled that kick by 0.1 and 10 and
+   moved neither wake_ns nor the time at which the tank reaches 0.1 Vpp, where a kick that
+   started the oscillation would move them by about 21 ns, growth time constant times ln 10.
+   The cause is the bias release itself. The tank nodes sit on the pfet and the nfet side of
+   one branch, so the common-mode step at release leaves about 1 mV across the tank 20 ns after
+   EN, twenty times the kick, and that step grows into the oscillation while the tail settles.
+   This excitation is a deterministic part of the circuit and not a numerical artefact, but it
+   means that wake_ns does not show the kick's effect. A smaller release step, or a kick placed
+   before the tail has gain, is needed before the kick can be shown to start the oscillation.
+
 Sequencer output at the operating point
    d_cosim holds its outputs at 0 during the operating point, so the macro is in power-down at
    time 0 even with EN high. Every macro deck releases the bias in the transient and waits for

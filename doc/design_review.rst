@@ -57,8 +57,9 @@ the schematic, unless another run is named.
        and integration error.
      - The wake bench kicks sqrt(kT C) charge once the tail is within 2% (45 ns after EN, 60 ns
        with IREF late), at reltol 1e-4.
-     - wake: 176.6 to 201.6 ns. The kick-scaling run is a make target; its record is in
-       runs/kick_scaling.txt.
+     - wake: 176.6 to 201.6 ns. The kick-scaling run (make kick-scaling, runs/kick_scaling.txt)
+       moved wake_ns by 0 ns, not by the expected 21 ns: the bias release leaves about 1 mV
+       across the tank, which starts the oscillation before the kick (design notes). Still open.
    * - 7
      - high
      - With the bias released after the synchroniser, the clock grid leaves almost no slack.

@@ -120,6 +120,22 @@ def settling_moment(time, signal, reference_hz, after, until, tolerance=FREQUENC
     return float(starts[0])
 
 
+def wake_edges(time, enable, ready, after):
+    """Return the first EN rise after ``after``, the end of that high phase and the READY rise in it."""
+    enable = np.asarray(enable, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    level = logic_level(enable, "EN")
+    enable_rise = first_edge(time, enable, level, "rising", after)
+    if enable_rise is None:
+        raise WaveformError("EN never rises" if after == -np.inf else f"EN does not rise after {after * 1e9:.2f} ns")
+    enable_fall = first_edge(time, enable, level, "falling", enable_rise)
+    high_until = time[-1] if enable_fall is None else enable_fall
+    ready_rise = first_edge(time, ready, level, "rising", enable_rise, high_until)
+    if ready_rise is None:
+        raise WaveformError(f"READY never rises after EN at {enable_rise * 1e9:.2f} ns")
+    return enable_rise, high_until, ready_rise
+
+
 def wake_time(
     time,
     enable,
@@ -143,20 +159,8 @@ def wake_time(
     EN or READY never rise, or the waveform ends too early.
     """
     time = np.asarray(time, dtype=float)
-    enable = np.asarray(enable, dtype=float)
-    ready = np.asarray(ready, dtype=float)
     signal = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
-
-    # Find the EN and READY edges
-    level = logic_level(enable, "EN")
-    enable_rise = first_edge(time, enable, level, "rising", after)
-    if enable_rise is None:
-        raise WaveformError("EN never rises")
-    enable_fall = first_edge(time, enable, level, "falling", enable_rise)
-    high_until = time[-1] if enable_fall is None else enable_fall
-    ready_rise = first_edge(time, ready, level, "rising", enable_rise, high_until)
-    if ready_rise is None:
-        raise WaveformError(f"READY never rises after EN at {enable_rise * 1e9:.2f} ns")
+    enable_rise, high_until, ready_rise = wake_edges(time, enable, ready, after)
 
     # Take the reference frequency
     moment = enable_rise + reference_delay
@@ -184,20 +188,8 @@ def rewake_time(time, enable, ready, positive, negative, reference_hz, after, to
     cycle follows READY.
     """
     time = np.asarray(time, dtype=float)
-    enable = np.asarray(enable, dtype=float)
-    ready = np.asarray(ready, dtype=float)
     signal = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
-
-    # Find the EN and READY edges
-    level = logic_level(enable, "EN")
-    enable_rise = first_edge(time, enable, level, "rising", after)
-    if enable_rise is None:
-        raise WaveformError(f"EN does not rise after {after * 1e9:.2f} ns")
-    enable_fall = first_edge(time, enable, level, "falling", enable_rise)
-    high_until = time[-1] if enable_fall is None else enable_fall
-    ready_rise = first_edge(time, ready, level, "rising", enable_rise, high_until)
-    if ready_rise is None:
-        raise WaveformError(f"READY never rises after EN at {enable_rise * 1e9:.2f} ns")
+    enable_rise, high_until, ready_rise = wake_edges(time, enable, ready, after)
     _, ends, _ = cycle_frequencies(time, signal)
     if not np.any((ends > ready_rise) & (ends <= high_until)):
         raise RecordTooShort(f"no full cycle after READY rises at {ready_rise * 1e9:.2f} ns")

@@ -260,6 +260,9 @@ C {devices/lab_pin.sym} 1740 -460 0 1 {name=p207 lab=gpi}
 C {devices/parax_cap.sym} 1800 -450 0 0 {name=CWGNI gnd=VSSA value=10f m=1}
 C {devices/lab_pin.sym} 1800 -460 0 1 {name=p208 lab=gni}
 T {estimated wire loads} 1500 -500 0 0 0.2 0.2 {}
+T {20 k switch-end bias: an off branch keeps a Q of 60 or more} 260 40 0 0 0.2 0.2 {}
+T {C2 sees the tail drain, C1 the tank} 760 -400 0 0 0.2 0.2 {}
+T {the B-side pair mirrors the A side} 760 -100 0 0 0.2 0.2 {}
 T {Q core} 0 640 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MTQ W=800 L=0.5 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 1 {name=p301 lab=VDDA}
@@ -427,3 +430,7 @@ C {devices/lab_pin.sym} 1740 940 0 1 {name=p407 lab=gpq}
 C {devices/parax_cap.sym} 1800 950 0 0 {name=CWGNQ gnd=VSSA value=10f m=1}
 C {devices/lab_pin.sym} 1800 940 0 1 {name=p408 lab=gnq}
 T {estimated wire loads} 1500 900 0 0 0.2 0.2 {}
+T {20 k switch-end bias: an off branch keeps a Q of 60 or more} 260 1440 0 0 0.2 0.2 {}
+T {C2 sees the tail drain, C1 the tank} 760 1000 0 0 0.2 0.2 {}
+T {the B-side pair mirrors the A side} 760 1300 0 0 0.2 0.2 {}
+T {static inverters at minimum size: BANK is a static pin} 2000 1090 0 0 0.2 0.2 {}
