@@ -67,7 +67,7 @@ Run the tests:
 
 `make signoff` runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, the run ends SIGNOFF OPEN. `.ci/run` installs what CI uses, builds everything, runs the tests and the sign-off and prints signoff/pending.
 
-`make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records both wake_ns values in runs/kick_scaling.txt. It is not part of CI. Its run of 2026-12-22 found no shift at all, where about 21 ns was expected, because the bias release already leaves about 1 mV across the tank, twenty times the kick, and that starts the oscillation (see doc/design_notes.rst).
+`make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records both wake_ns values in runs/kick_scaling.txt. It is not part of CI. Its run of 2026-12-22 found no shift at all, where about 21 ns was expected, because the bias release already leaves about 1 mV across the tank, twenty times the kick, and that starts the oscillation, as the design notes explain under Benches.
 
 ## Benches
 
