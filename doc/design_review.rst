@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, and a second review of the plan and the
 specification added four more cases. Each failing case below was worked through the plan, and
 the table gives its severity, the fix that is in the design, and the test or run that covers it
-with the result it gave. Results come from ``signoff run signoff/ticquad.toml`` of 2026-12-22 on
-the schematic, unless another run is named.
+with the result it gave. Results come from the ``signoff run signoff/ticquad.toml`` inside
+``.ci/run`` on a clean clone of commit 3fc1cd6, on 2026-12-22, on the schematic, unless another run
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +51,7 @@ the schematic, unless another run is named.
      - 2.5 mA per core would drive far more swing than the headroom allows.
      - Core current set for the voltage-limited swing: about 2.4 mA per core gives 0.76 to
        1.12 Vpp across each tank at the four corners.
-     - active_power 13.97 mW at tt; phase_noise estimate at most -113.6 dBc/Hz.
+     - active_power 13.97 mW at tt; phase_noise estimate at most -110.8 dBc/Hz (ff_hot).
    * - 6
      - high
      - A kick at bias release decays before the tail has gain, so start-up rests on the bias ramp
@@ -106,7 +107,7 @@ the schematic, unless another run is named.
      - The CPU budget leaves nothing for faults and the real run counts.
      - Faults aim at the quad bench, benches search the bank code in one run, and each bench's
        CPU time is in the README.
-     - The whole sign-off, fault included, took 138 CPU minutes (18 minutes on 8 cores).
+     - The whole of .ci/run, fault included, took 137 CPU minutes (18.6 minutes on 8 cores).
    * - 15
      - high
      - An EN low pulse shorter than one REFCLK cycle, or a sleep with REFCLK stopped, leaves the

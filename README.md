@@ -18,13 +18,13 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ticquad.toml` of 2026-12-22 on this tree, on the schematic (no layout is drawn yet), with estimated wire loads, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 3fc1cd6, on 2026-12-22, on the schematic (no layout is drawn yet), with estimated wire loads, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks, and its flicker term makes it good to a few dB.
 
 | Row | Limit | Worst figure | Where | View |
 | --- | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner | schematic |
 | Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 15.9 MHz | ss_hot | schematic (row is on the extracted core) |
-| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -113.6 dBc/Hz | ff_hot | schematic (row is on the extracted core) |
+| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -110.8 dBc/Hz | ff_hot | schematic (row is on the extracted core) |
 | I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 88.8 to 91.4 deg | ff_hot, ss_hot | schematic (row is on the extracted core) |
 | I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 88.1 to 90.8 deg | tt | schematic |
 | Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ss_hot | schematic |
@@ -33,7 +33,7 @@ Every figure below comes from the run `signoff run signoff/ticquad.toml` of 2026
 | Smallest swing at the mixer gates | at least 1.4 Vpp | 1.67 Vpp | ss_hot | schematic |
 | Bias release to tail within 2% | at most 50 ns | 42.8 ns | ss_cold | schematic |
 | Wake-up, stretch | 160 ns | 201.6 ns, missed | ss_hot | schematic |
-| Phase noise, stretch | -112 dBc/Hz | -113.6 dBc/Hz | ff_hot | schematic |
+| Phase noise, stretch | -112 dBc/Hz | -110.8 dBc/Hz, missed | ff_hot | schematic |
 
 The model, the logic bench and the flow rows are not measured yet. signoff/pending lists them with every other open item, and CI prints it.
 
@@ -73,16 +73,16 @@ Run the tests:
 
 | Bench | Form | Content | CPU a run | Runs in CI |
 | --- | --- | --- | --- | --- |
-| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim | 7.3 min | 4 |
+| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim | 7.0 min | 4 |
 | quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.2 min | 48 |
-| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 2.4 min | 4 |
-| pnoise | command | Bias point, densities from .noise, charge injection at ten sources | 7.7 min | 4 |
+| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 2.5 min | 4 |
+| pnoise | command | Bias point, densities from .noise, charge injection at ten sources | 8.2 min | 4 |
 | sleep | deck | Power-down VDDA current and LO levels | 10 s | 4 |
 | bias | deck | Bias release with fast charge, tail current settling | 15 s | 4 |
 | noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 15 s | 8 |
 | seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | 1 s | 1 |
 
-The CPU times are the wall times of single runs in that sign-off run, one thread each, with eight runs at once on the machine. The whole run, with its planted fault, took 18 minutes on 8 cores and 138 CPU minutes.
+The CPU times are the wall times of single runs at ff_hot in that sign-off run, one thread each, with eight runs at once on the machine. The whole of `.ci/run`, with the planted fault, took 18.6 minutes on 8 cores and 137 CPU minutes.
 
 ## Layout of the tree
 
