@@ -25,6 +25,15 @@ Slow wake-up of the gate and varactor bias
    the 5 pF coupling capacitors had a time constant of 110 ns. The resistors are now 2.4 kohm,
    4.9 kohm / 16.7 kohm and 4.9 kohm, and the tail settles in 34 to 44 ns at the four corners.
 
+Frequency drift on the second wake-up
+   The varactor gates took their bias VVAR from a 3 x 30 kohm divider, a 20 kohm source for
+   about 22 pF of varactor nodes, so VVAR drifted by tens of millivolts for several hundred
+   nanoseconds after each release, pushed by the tank common mode through the coupling
+   capacitors. On the second wake-up the frequency started 1.6% above its first-wake value and
+   was still 0.8% high at the end of the run, so the function row failed at tt. The divider is
+   now 3 x 2.1 kohm with a 30 um hvt switch, a 1.4 kohm source that draws 0.3 mA more, and the
+   second wake-up settles within 0.5% 119 ns after EN at tt.
+
 Band centred low
    With a fixed tank capacitor of 0.58 pF the typical corner needed code 2 and code 0 did not
    reach 2.40 GHz at VTUNE 0. The fixed capacitor is now 0.41 pF.
@@ -65,6 +74,11 @@ Phase noise estimate and the injection window
    and of the I/Q phase difference, and the estimate at ff, 85 C read -113.6 dBc/Hz. With 30 fC
    spaced 5 ns apart and measured after 3 ns it reads -110.8 dBc/Hz, while tt moved by 0.1 dB.
    Treat the estimate as good to a few dB.
+
+Noise density of the tank inductor
+   The densities were first taken through a 1 ohm sense resistor, which is not small against the
+   inductor's 3.07 ohm series loss, so the tank's low-frequency density read 40% low. The sense
+   resistor is now 1 mohm for every source.
 
 Bank switching during a run
    A bank bit that turns on during a transient waits for its switch ends to discharge through

@@ -99,19 +99,19 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=p101 lab=VDDA}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=p102 lab=VTAIL}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=p103 lab=spi}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=p104 lab=VDDA}
-T {tail: 2.4 mA at about 0.25 V Vsd, L=0.5 for output resistance and leakage} 260 -640 0 0 0.2 0.2 {}
+T {tail: 2.4 mA at about 0.2 V Vsd, L=0.5 for output resistance and leakage} 260 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MPI W=200 L=0.15 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -480 0 1 {name=p105 lab=spi}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=p106 lab=gpi}
 C {devices/lab_pin.sym} 220 -420 0 1 {name=p107 lab=IP}
 C {devices/lab_pin.sym} 220 -450 0 1 {name=p108 lab=VDDA}
-T {pfet half: gm near 20 mS at 2.4 mA, Cgs 0.14 pF, well below C1} 260 -490 0 0 0.2 0.2 {}
+T {pfet half: gm 17 mS at 2.5 mA (tt), Cgs 0.14 pF, well below C1} 260 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MNI W=100 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=p109 lab=IN}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=p110 lab=gni}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=p111 lab=sni}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=p112 lab=VSSA}
-T {nfet half: half the pfet width gives a similar gm, about 25 mS} 260 -290 0 0 0.2 0.2 {}
+T {nfet half: half the pfet width already gives 26 mS, Cgs 54 fF} 260 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RS1I W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -280 0 1 {name=p113 lab=sni}
 C {devices/lab_pin.sym} 400 -220 0 1 {name=p114 lab=VSSA}
@@ -269,19 +269,19 @@ C {devices/lab_pin.sym} 220 770 0 1 {name=p301 lab=VDDA}
 C {devices/lab_pin.sym} 180 800 0 0 {name=p302 lab=VTAIL}
 C {devices/lab_pin.sym} 220 830 0 1 {name=p303 lab=spq}
 C {devices/lab_pin.sym} 220 800 0 1 {name=p304 lab=VDDA}
-T {tail: 2.4 mA at about 0.25 V Vsd, L=0.5 for output resistance and leakage} 260 760 0 0 0.2 0.2 {}
+T {tail: 2.4 mA at about 0.2 V Vsd, L=0.5 for output resistance and leakage} 260 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 950 0 0 {name=MPQ W=200 L=0.15 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 920 0 1 {name=p305 lab=spq}
 C {devices/lab_pin.sym} 180 950 0 0 {name=p306 lab=gpq}
 C {devices/lab_pin.sym} 220 980 0 1 {name=p307 lab=QP}
 C {devices/lab_pin.sym} 220 950 0 1 {name=p308 lab=VDDA}
-T {pfet half: gm near 20 mS at 2.4 mA, Cgs 0.14 pF, well below C1} 260 910 0 0 0.2 0.2 {}
+T {pfet half: gm 17 mS at 2.5 mA (tt), Cgs 0.14 pF, well below C1} 260 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1150 0 0 {name=MNQ W=100 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1120 0 1 {name=p309 lab=QN}
 C {devices/lab_pin.sym} 180 1150 0 0 {name=p310 lab=gnq}
 C {devices/lab_pin.sym} 220 1180 0 1 {name=p311 lab=snq}
 C {devices/lab_pin.sym} 220 1150 0 1 {name=p312 lab=VSSA}
-T {nfet half: half the pfet width gives a similar gm, about 25 mS} 260 1110 0 0 0.2 0.2 {}
+T {nfet half: half the pfet width already gives 26 mS, Cgs 54 fF} 260 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1150 0 0 {name=RS1Q W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1120 0 1 {name=p313 lab=snq}
 C {devices/lab_pin.sym} 400 1180 0 1 {name=p314 lab=VSSA}
