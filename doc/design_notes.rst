@@ -30,7 +30,7 @@ Frequency drift on the second wake-up
    about 22 pF of varactor nodes, so VVAR drifted by tens of millivolts for several hundred
    nanoseconds after each release, pushed by the tank common mode through the coupling
    capacitors. On the second wake-up the frequency started 1.6% above its first-wake value and
-   was still 0.8% high at the end of the run, so the function row failed at tt. The divider is
+   was still 0.9% high at the end of the run, so the function row failed at tt. The divider is
    now 3 x 2.1 kohm with a 30 um hvt switch, a 1.4 kohm source that draws 0.3 mA more, and the
    second wake-up settles within 0.5% 119 ns after EN at tt.
 
