@@ -28,7 +28,7 @@ xmnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.2
 
 * Bias, core and tanks
 xbias VDDA VSSA IREF bias_en fast vtail vbp vvar vbn bias_ok bias_cell
-xcore VDDA VSSA vtail vbp vvar VTUNE BANK0 BANK1 BANK2 ip in qp qn qvco_core
+xcore VDDA VSSA vtail vbp vvar VTUNE bank0_d bank1_d bank2_d ip in qp qn qvco_core
 xtank_i ip in tank_inductor
 xtank_q qp qn tank_inductor
 
@@ -57,6 +57,15 @@ xrx_clk1 REFCLK refclk_b VDDD VSSA tq_inv wn=1 wp=2
 xrx_clk2 refclk_b refclk_d VDDD VSSA tq_inv wn=1 wp=2
 xrx_en1 EN en_b VDDD VSSA tq_inv wn=1 wp=2
 xrx_en2 en_b en_d VDDD VSSA tq_inv wn=1 wp=2
+
+* Bank pin receivers on VDDD, so no VDDA gate sees a BANK level
+* The second stage drives the switch gates of both cores, 560 um of gate width.
+xrx_bank0a BANK0 bank0_b VDDD VSSA tq_inv wn=0.5 wp=1
+xrx_bank0b bank0_b bank0_d VDDD VSSA tq_inv wn=2 wp=4
+xrx_bank1a BANK1 bank1_b VDDD VSSA tq_inv wn=0.5 wp=1
+xrx_bank1b bank1_b bank1_d VDDD VSSA tq_inv wn=2 wp=4
+xrx_bank2a BANK2 bank2_b VDDD VSSA tq_inv wn=0.5 wp=1
+xrx_bank2b bank2_b bank2_d VDDD VSSA tq_inv wn=2 wp=4
 
 * Detector decision, forced low until the bias reports its reference
 xdet_gate det bias_ok det_n VDDD VSSA tq_nand2 wn=1 wp=1

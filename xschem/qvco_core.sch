@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 2300 630 0 1 {name=p27 lab=snq}
 T {0.8 pF each: coupling current about equal to core current (m near 1); into the source nodes for a 30 deg or more lead} 2000 660 0 0 0.2 0.2 {}
 T {Bank drivers} 2000 800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MBP0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 1 {name=p30 lab=VDDA}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=p30 lab=VVAR}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=p31 lab=BANK0}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=p32 lab=bb0}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=p33 lab=VDDA}
@@ -42,18 +42,8 @@ C {devices/lab_pin.sym} 2020 970 0 1 {name=p34 lab=bb0}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=p35 lab=BANK0}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=p36 lab=VSSA}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=p37 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 900 0 0 {name=MGP0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2170 870 0 1 {name=p38 lab=VDDA}
-C {devices/lab_pin.sym} 2130 900 0 0 {name=p39 lab=bb0}
-C {devices/lab_pin.sym} 2170 930 0 1 {name=p40 lab=bg0}
-C {devices/lab_pin.sym} 2170 900 0 1 {name=p41 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 1000 0 0 {name=MGN0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2170 970 0 1 {name=p42 lab=bg0}
-C {devices/lab_pin.sym} 2130 1000 0 0 {name=p43 lab=bb0}
-C {devices/lab_pin.sym} 2170 1030 0 1 {name=p44 lab=VSSA}
-C {devices/lab_pin.sym} 2170 1000 0 1 {name=p45 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MBP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 870 0 1 {name=p46 lab=VDDA}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=p46 lab=VVAR}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=p47 lab=BANK1}
 C {devices/lab_pin.sym} 2420 930 0 1 {name=p48 lab=bb1}
 C {devices/lab_pin.sym} 2420 900 0 1 {name=p49 lab=VDDA}
@@ -62,18 +52,8 @@ C {devices/lab_pin.sym} 2420 970 0 1 {name=p50 lab=bb1}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=p51 lab=BANK1}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=p52 lab=VSSA}
 C {devices/lab_pin.sym} 2420 1000 0 1 {name=p53 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2550 900 0 0 {name=MGP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2570 870 0 1 {name=p54 lab=VDDA}
-C {devices/lab_pin.sym} 2530 900 0 0 {name=p55 lab=bb1}
-C {devices/lab_pin.sym} 2570 930 0 1 {name=p56 lab=bg1}
-C {devices/lab_pin.sym} 2570 900 0 1 {name=p57 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 1000 0 0 {name=MGN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2570 970 0 1 {name=p58 lab=bg1}
-C {devices/lab_pin.sym} 2530 1000 0 0 {name=p59 lab=bb1}
-C {devices/lab_pin.sym} 2570 1030 0 1 {name=p60 lab=VSSA}
-C {devices/lab_pin.sym} 2570 1000 0 1 {name=p61 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MBP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 870 0 1 {name=p62 lab=VDDA}
+C {devices/lab_pin.sym} 2820 870 0 1 {name=p62 lab=VVAR}
 C {devices/lab_pin.sym} 2780 900 0 0 {name=p63 lab=BANK2}
 C {devices/lab_pin.sym} 2820 930 0 1 {name=p64 lab=bb2}
 C {devices/lab_pin.sym} 2820 900 0 1 {name=p65 lab=VDDA}
@@ -82,17 +62,7 @@ C {devices/lab_pin.sym} 2820 970 0 1 {name=p66 lab=bb2}
 C {devices/lab_pin.sym} 2780 1000 0 0 {name=p67 lab=BANK2}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=p68 lab=VSSA}
 C {devices/lab_pin.sym} 2820 1000 0 1 {name=p69 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 900 0 0 {name=MGP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 870 0 1 {name=p70 lab=VDDA}
-C {devices/lab_pin.sym} 2930 900 0 0 {name=p71 lab=bb2}
-C {devices/lab_pin.sym} 2970 930 0 1 {name=p72 lab=bg2}
-C {devices/lab_pin.sym} 2970 900 0 1 {name=p73 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2950 1000 0 0 {name=MGN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 970 0 1 {name=p74 lab=bg2}
-C {devices/lab_pin.sym} 2930 1000 0 0 {name=p75 lab=bb2}
-C {devices/lab_pin.sym} 2970 1030 0 1 {name=p76 lab=VSSA}
-C {devices/lab_pin.sym} 2970 1000 0 1 {name=p77 lab=VSSA}
-T {static inverters: bbN biases the switch ends to VDDA when off, bgN drives both cores' switches} 2000 1060 0 0 0.2 0.2 {}
+T {bank inverters on VVAR: an off switch keeps its ends at VVAR, so no gate-drain sees more than VVAR plus the swing; the BANK inputs drive the switch gates} 2000 1060 0 0 0.2 0.2 {}
 T {I core} 0 -760 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MTI W=800 L=0.5 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=p101 lab=VDDA}
@@ -193,7 +163,7 @@ C {devices/lab_pin.sym} 0 70 0 1 {name=p161 lab=IP}
 C {devices/lab_pin.sym} 0 130 0 1 {name=p162 lab=x0i}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MS0I W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 1 {name=p163 lab=x0i}
-C {devices/lab_pin.sym} 80 100 0 0 {name=p164 lab=bg0}
+C {devices/lab_pin.sym} 80 100 0 0 {name=p164 lab=BANK0}
 C {devices/lab_pin.sym} 120 130 0 1 {name=p165 lab=y0i}
 C {devices/lab_pin.sym} 120 100 0 1 {name=p166 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CB0BI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -213,7 +183,7 @@ C {devices/lab_pin.sym} 500 70 0 1 {name=p175 lab=IP}
 C {devices/lab_pin.sym} 500 130 0 1 {name=p176 lab=x1i}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MS1I W=80 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=p177 lab=x1i}
-C {devices/lab_pin.sym} 580 100 0 0 {name=p178 lab=bg1}
+C {devices/lab_pin.sym} 580 100 0 0 {name=p178 lab=BANK1}
 C {devices/lab_pin.sym} 620 130 0 1 {name=p179 lab=y1i}
 C {devices/lab_pin.sym} 620 100 0 1 {name=p180 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=CB1BI model=cap_mim_m3_1 W=10 L=20 MF=1 spiceprefix=X}
@@ -232,7 +202,7 @@ C {devices/lab_pin.sym} 1000 70 0 1 {name=p189 lab=IP}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=p190 lab=x2i}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MS2I W=160 L=0.15 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 1 {name=p191 lab=x2i}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=p192 lab=bg2}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=p192 lab=BANK2}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=p193 lab=y2i}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=p194 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CB2BI model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -246,7 +216,7 @@ C {sky130_fd_pr/res_high_po.sym} 1360 100 0 0 {name=RY2I W=0.35 L=20 model=res_h
 C {devices/lab_pin.sym} 1360 70 0 1 {name=p200 lab=y2i}
 C {devices/lab_pin.sym} 1360 130 0 1 {name=p201 lab=bb2}
 C {devices/lab_pin.sym} 1340 100 0 0 {name=p202 lab=VSSA}
-T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VDDA when off} 500 160 0 0 0.2 0.2 {}
+T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VVAR when off} 500 160 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1500 -450 0 0 {name=CWAI gnd=VSSA value=30f m=1}
 C {devices/lab_pin.sym} 1500 -460 0 1 {name=p203 lab=IP}
 C {devices/parax_cap.sym} 1560 -450 0 0 {name=CWBI gnd=VSSA value=30f m=1}
@@ -363,7 +333,7 @@ C {devices/lab_pin.sym} 0 1470 0 1 {name=p361 lab=QP}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=p362 lab=x0q}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MS0Q W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1470 0 1 {name=p363 lab=x0q}
-C {devices/lab_pin.sym} 80 1500 0 0 {name=p364 lab=bg0}
+C {devices/lab_pin.sym} 80 1500 0 0 {name=p364 lab=BANK0}
 C {devices/lab_pin.sym} 120 1530 0 1 {name=p365 lab=y0q}
 C {devices/lab_pin.sym} 120 1500 0 1 {name=p366 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=CB0BQ model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -383,7 +353,7 @@ C {devices/lab_pin.sym} 500 1470 0 1 {name=p375 lab=QP}
 C {devices/lab_pin.sym} 500 1530 0 1 {name=p376 lab=x1q}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MS1Q W=80 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=p377 lab=x1q}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=p378 lab=bg1}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=p378 lab=BANK1}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=p379 lab=y1q}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=p380 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=CB1BQ model=cap_mim_m3_1 W=10 L=20 MF=1 spiceprefix=X}
@@ -402,7 +372,7 @@ C {devices/lab_pin.sym} 1000 1470 0 1 {name=p389 lab=QP}
 C {devices/lab_pin.sym} 1000 1530 0 1 {name=p390 lab=x2q}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1500 0 0 {name=MS2Q W=160 L=0.15 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1470 0 1 {name=p391 lab=x2q}
-C {devices/lab_pin.sym} 1080 1500 0 0 {name=p392 lab=bg2}
+C {devices/lab_pin.sym} 1080 1500 0 0 {name=p392 lab=BANK2}
 C {devices/lab_pin.sym} 1120 1530 0 1 {name=p393 lab=y2q}
 C {devices/lab_pin.sym} 1120 1500 0 1 {name=p394 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CB2BQ model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -416,7 +386,7 @@ C {sky130_fd_pr/res_high_po.sym} 1360 1500 0 0 {name=RY2Q W=0.35 L=20 model=res_
 C {devices/lab_pin.sym} 1360 1470 0 1 {name=p400 lab=y2q}
 C {devices/lab_pin.sym} 1360 1530 0 1 {name=p401 lab=bb2}
 C {devices/lab_pin.sym} 1340 1500 0 0 {name=p402 lab=VSSA}
-T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VDDA when off} 500 1560 0 0 0.2 0.2 {}
+T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VVAR when off} 500 1560 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1500 950 0 0 {name=CWAQ gnd=VSSA value=30f m=1}
 C {devices/lab_pin.sym} 1500 940 0 1 {name=p403 lab=QP}
 C {devices/parax_cap.sym} 1560 950 0 0 {name=CWBQ gnd=VSSA value=30f m=1}
