@@ -2,15 +2,16 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist cosim test signoff wake-tt kick-scaling clean
+.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling clean
 
-all: netlist cosim
+all: netlist cosim venv
 
 netlist: $(NETLISTS)
 
@@ -27,8 +28,16 @@ build:
 
 include mk/cosim.mk
 
+# Python environment of the tests, posts and command benches
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # Measurement code tests
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off on every configuration
