@@ -4,6 +4,7 @@
 * Supplies, with the macro disabled and the reference current off
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+vprobe_d vddd vddd_macro 0
 ven en_drive 0 0
 ren en_drive en 50
 iref 0 iref 0
@@ -24,7 +25,7 @@ rbank2 bank_drive bank2 1k
 
 * Macro and its supply probe
 vprobe vdda vdda_macro 0
-xdut vdda_macro 0 vddd iref refclk en ready vtune bank0 bank1 bank2 lo_ip lo_in lo_qp lo_qn ticquad
+xdut vdda_macro 0 vddd_macro iref refclk en ready vtune bank0 bank1 bank2 lo_ip lo_in lo_qp lo_qn ticquad
 cready ready 0 20f
 .model wake_seq d_cosim(simulation="$ROOT/build/cosim/wake_cosim.so" delay=300p)
 
@@ -44,11 +45,12 @@ rif_qn if_qn 0 1k
 
 .control
 set num_threads=1
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ready) i(vprobe)
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ready) i(vprobe) i(vprobe_d)
 tran 1n 2u 0 10n
 
 * Average the settled current and report the LO levels
 meas tran idda avg i(vprobe) from=1.5u to=2u
+meas tran iddd avg i(vprobe_d) from=1.5u to=2u
 meas tran lo_ip_max max v(lo_ip) from=1.5u to=2u
 meas tran lo_in_max max v(lo_in) from=1.5u to=2u
 meas tran lo_qp_max max v(lo_qp) from=1.5u to=2u
@@ -56,5 +58,9 @@ meas tran lo_qn_max max v(lo_qn) from=1.5u to=2u
 meas tran ready_max max v(ready) from=1.5u to=2u
 let ipd = abs(idda)*1e6
 echo "ipd_ua = $&ipd"
+
+* Report the VDDD current with REFCLK running, which the gated clock path keeps to leakage
+let ipd_digital = abs(iddd)*1e6
+echo "ipd_vddd_ua = $&ipd_digital"
 .endc
 .end

@@ -34,6 +34,17 @@ Frequency drift on the second wake-up
    now 3 x 2.1 kohm with a 30 um hvt switch, a 1.4 kohm source that draws 0.3 mA more, and the
    second wake-up settles within 0.5% 119 ns after EN at tt.
 
+Bank switch voltages
+   An off bank bit held its switch gate at 0 V while the bias resistors pulled both switch ends
+   to VDDA, so the tank swing added through the bank capacitors and the gate-drain voltage
+   reached 2.11 to 2.15 V in steady oscillation and 2.34 to 2.44 V just after EN (tt code 3,
+   ff_hot code 5). The bank inverters now run from VVAR, so an off switch's ends sit at VVAR.
+   The wake bench prints the largest gate-source, gate-drain and drain-source voltage of every
+   core device over both wake-ups (core_device_voltage). Its runs on 2026-12-22 give
+   1.959 V and at ss_hot 1.903 V, both on the on switch of bank bit 1, whose gate sits at VDDD
+   while its source swings below VSSA with the tank common mode. The on switches still exceed
+   the 1.95 V rating at tt, so this row is open.
+
 Band centred low
    With a fixed tank capacitor of 0.58 pF the typical corner needed code 2 and code 0 did not
    reach 2.40 GHz at VTUNE 0. The fixed capacitor is now 0.41 pF.
@@ -86,6 +97,12 @@ Bank switching during a run
    searches only turn bits off during a run, and the tuning bench covers the codes in three such
    chains.
 
+Device voltages found by their nets
+   The wake bench writes the largest difference between every two core nets, named as in the
+   schematic, and the post reads the core's devices and their nets from the netlist that the run
+   simulated. The extracted core renumbers its devices but keeps the schematic's net names, so
+   the same bench serves both. A device with a net that the bench does not probe fails the run.
+
 Wake-up sequencer
 -----------------
 
@@ -109,6 +126,22 @@ d_cosim library build
    vlnggen names the library after the first source that ends in .v, so the wrapper keeps that
    suffix; a wrapper named .sv gave no usable library. vlnggen also exits 0 when Verilator or the
    compiler fails, so make removes the old library first and fails if no new one appears.
+
+REFCLK clocked the interface in sleep
+   The REFCLK pin receivers and the comparator clock gate toggled at 40 MHz with EN low and drew
+   0.91 uA at tt and 1.92 uA at ff_hot from VDDD (sleep bench with the ungated receivers,
+   2026-12-22). REFCLK now enters through a clock gate at the pin. Its enable is set through two
+   pfets while REFCLK is low and cleared through two nfets only while the gated clock is low, so
+   an EN edge at any phase neither starts nor cuts a pulse, and in sleep REFCLK reaches only the
+   outer device of each stack, whose partner is off. The sleep bench now gives 0.020 uA at tt and
+   0.974 uA at ff_hot, which is the leakage of about 24 um of off pfet_01v8 in the interface
+   drivers.
+
+Clock gate keeper at the slow cold corner
+   With 1 um set pfets and an L = 1 keeper, the enable stalled near 0.7 V at ss, -40 C, because the
+   keeper nfet held it below its own inverter's trip point, and the first gated pulse was dropped
+   when EN rose less than 4 ns before a REFCLK edge. The set pfets are 2 um and the keeper has
+   L = 4, and the clock_gate bench passes every pulse at 24 EN phases at all four corners.
 
 Bias cell
 ---------
@@ -173,7 +206,7 @@ Common-mode step trips the comparator
    a rectifier follower, a 200 ps step of the tank common mode tripped the comparator with no
    oscillation, because the replica sees the step through the CM-sense resistors about 0.5 ns
    later than the rectifier followers. The replica is now one follower of the rectifier's size at
-   the same current density, RECT has two RC sections and THR one fast section, so RECT lags any
+   the same current density, RECT has two RC sections and THR one section, so RECT lags any
    common-mode movement more than THR does. Capacitors across the CM-sense resistors and a
    replica of twice the size both failed the same case.
 
@@ -181,3 +214,23 @@ Comparator kickback
    Each evaluation kicks about 70 mV of common-mode charge onto RECT and THR, which moves the
    trip seen at DET by up to 3% of 0.35 Vpp from the static RECT = THR point. The last RECT
    section and the THR filter have equal capacitors so that the rest of the kick is common mode.
+
+Zero-swing margin below the comparator offset
+   With no swing, RECT - THR sat 17 to 22 mV below the trip point, and the trip point spread
+   with 24.9 mV sigma over 16 seeds at tt (det_offset bench with the first comparator,
+   2026-12-22). Most of it came from the lvt input pair, whose matching constant is 1.9 times
+   that of the standard pfet, at 2.1 um2 per device, and from the 0.15 um long latch devices.
+   The input pair is now standard pfet_01v8 at 12/0.5, the latch pfets 4/0.3 and the latch
+   nfets 2/0.3, and ROFF is 6 um long, which drops 33 mV at 40 uA. Over 16 seeds at tt the trip
+   needs RECT - THR to rise by 25.1 to 46.6 mV, 32.0 mV on average with 5.36 mV sigma. Without
+   mismatch the margin is 29.6 to 36.7 mV at the four corners, and at the final swing
+   RECT - THR is 116 mV at tt and 57 mV at ss_hot, where the single-ended tank amplitude is
+   195 mV (wake bench, 2026-12-22).
+
+Kickback through unequal filter resistors
+   The larger input pair kicks more charge onto RECT and THR at each evaluation. RECT saw it
+   through 8.9 kohm and THR through 3.9 kohm, so the two inputs recovered differently and the
+   trip point moved 5.5 mV towards DET = 1 at tt. RFR is now equal to RF2, and the trip point
+   lies within 4 mV of RECT = THR at the four corners. RECT keeps its second section, so it
+   still lags THR on a common-mode step, and the damped bench, whose bias release steps the
+   tank common mode, never sets DET over 16 seeds at tt.

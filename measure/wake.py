@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .device_voltage import cell_devices, device_voltages, parse_pairs
 from .quadrature import measure_quadrature
 from .waveform import WaveformError, crossings, read_wrdata, resolve_path
 
@@ -368,6 +369,9 @@ def main(argv=None):
     parser.add_argument("--qn", default="v(lo_qn)")
     parser.add_argument("--freq-p", help="positive node for the cycle frequency (default --ip)")
     parser.add_argument("--freq-n", help="negative node for the cycle frequency (default --in)")
+    parser.add_argument("--device-pairs", help="largest voltages between the core nets, written by the bench")
+    parser.add_argument("--netlist", default="cells.spice", help="netlist that holds the core (with --device-pairs)")
+    parser.add_argument("--cell", default="qvco_core", help="cell whose devices are checked (with --device-pairs)")
     options = parser.parse_args(argv)
 
     # Read the run
@@ -409,7 +413,35 @@ def main(argv=None):
     except WaveformError as error:
         print(f"wake: error: {error}", file=sys.stderr)
         status = 1
+
+    # Find the largest terminal voltage of the core devices
+    if options.device_pairs:
+        try:
+            worst = largest_device_voltage(options.device_pairs, options.netlist, options.cell)
+            print(f"vdev_max_v = {worst:.4f}")
+        except WaveformError as error:
+            print(f"wake: error: {error}", file=sys.stderr)
+            status = 1
     return status
+
+
+def largest_device_voltage(pairs_file, netlist_file, cell, shown=5):
+    """Print the devices of ``cell`` with the largest terminal voltages and return the largest."""
+    texts = []
+    for name in (pairs_file, netlist_file):
+        path = resolve_path(name)
+        try:
+            with open(path, encoding="utf-8") as handle:
+                texts.append(handle.read())
+        except (OSError, UnicodeDecodeError) as error:
+            raise WaveformError(f"{path}: cannot read ({error})") from error
+    pairs = parse_pairs(texts[0], source=pairs_file)
+    devices = cell_devices(texts[1], cell)
+    results = device_voltages(devices, pairs)
+    print(f"wake: {len(devices)} devices of {cell}, largest terminal voltages over both wake-ups:")
+    for result in results[:shown]:
+        print(f"wake:   {result.describe()}")
+    return results[0].volts
 
 
 if __name__ == "__main__":

@@ -20,6 +20,27 @@ xmna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.2
 xmnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends tq_nor2
 
+* Clock gate that passes only whole clock pulses
+* The enable is taken while clk is low and dropped only while gclk is low, so an
+* EN edge at any phase neither cuts nor starts a pulse. In sleep every node is static:
+* clk reaches only the outer device of each stack, whose inner partner is off.
+.subckt tq_clock_gate clk en_b gclk vdd vss
+* set while clk is low, 2 um so the keeper gives way within 0.3 ns at ss, -40 C
+xmps1 set_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmps2 qual en_b set_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cleared only while gclk is low, minimum devices against the keeper
+xmnc1 qual en_b clear_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnc2 clear_mid gclk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper, L = 4 feedback so both set and clear win at every corner
+xmkp qual_b qual vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkn qual_b qual vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfp qual qual_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfn qual qual_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gclk = clk and qual, with clk on the grounded nfet so the stack node stays at VSS in sleep
+xgate qual clk gclk_b vdd vss tq_nand2 wn=1 wp=1
+xdrive gclk_b gclk vdd vss tq_inv wn=1 wp=2
+.ends tq_clock_gate
+
 * Macro
 * The d_cosim model wake_seq is defined by the deck that instantiates the
 * macro, because its library path is the project root's.
@@ -52,11 +73,10 @@ cw_loqn LO_QN VSSA 20f
 xdet VDDA VSSA bias_en vbn ip in qp qn rect thr amp_detector
 xcmp VDDA VSSA cmp_clk rect thr bias_en det strongarm
 
-* Pin receivers
-xrx_clk1 REFCLK refclk_b VDDD VSSA tq_inv wn=1 wp=2
-xrx_clk2 refclk_b refclk_d VDDD VSSA tq_inv wn=1 wp=2
+* Pin receivers, with REFCLK gated by EN at the pin so that nothing clocks in sleep
 xrx_en1 EN en_b VDDD VSSA tq_inv wn=1 wp=2
 xrx_en2 en_b en_d VDDD VSSA tq_inv wn=1 wp=2
+xrx_clk REFCLK en_b refclk_g VDDD VSSA tq_clock_gate
 
 * Bank pin receivers on VDDD, so no VDDA gate sees a BANK level
 * The second stage drives the switch gates of both cores, 560 um of gate width.
@@ -72,7 +92,7 @@ xdet_gate det bias_ok det_n VDDD VSSA tq_nand2 wn=1 wp=1
 xdet_inv det_n det_d VDDD VSSA tq_inv wn=0.5 wp=1
 
 * Sequencer between its bridges
-abridge_in [refclk_d en_d det_d] [seq_refclk seq_en seq_det] seq_adc
+abridge_in [refclk_g en_d det_d] [seq_refclk seq_en seq_det] seq_adc
 aseq [seq_refclk seq_en seq_det] [seq_bias_en seq_fast seq_clken seq_ready] wake_seq
 abridge_out [seq_bias_en seq_fast seq_clken seq_ready] [bias_en_o fast_o clken_o ready_o] seq_dac
 .model seq_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
@@ -84,9 +104,9 @@ xdrv_bias2 bias_en_b bias_en VDDD VSSA tq_inv wn=4 wp=8
 xdrv_fast1 fast_o fast_b VDDD VSSA tq_inv wn=0.5 wp=1
 xdrv_fast2 fast_b fast VDDD VSSA tq_inv wn=1 wp=2
 
-* Comparator clock: det_clk_en while REFCLK is low
+* Comparator clock: det_clk_en while the gated REFCLK is low
 xdrv_clken clken_o clken_b VDDD VSSA tq_inv wn=0.5 wp=1
-xcmp_clk clken_b refclk_d cmp_clk VDDD VSSA tq_nor2 wn=1 wp=4
+xcmp_clk clken_b refclk_g cmp_clk VDDD VSSA tq_nor2 wn=1 wp=4
 
 * READY is the sequencer's ready gated by EN, so it falls without the bridge delay
 xready_gate ready_o en_d ready_n VDDD VSSA tq_nand2 wn=2 wp=2

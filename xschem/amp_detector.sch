@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 800 -770 0 1 {name=p28 lab=VSSA}
 T {0.13 pF peak hold,
 slews 0.3 V/ns on
 the 40 uA sink} 780 -750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=ROFF W=2.85 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=ROFF W=2.85 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -830 0 1 {name=p29 lab=hold}
 C {devices/lab_pin.sym} 1000 -770 0 1 {name=p30 lab=sink}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=p31 lab=VSSA}
-T {16 mV at 40 uA puts
-the trip near 40% of
-0.35 Vpp; wide for
-matching} 980 -750 0 0 0.2 0.2 {}
+T {33 mV at 40 uA, over
+5 sigma of the trip
+offset at zero swing;
+wide for matching} 980 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -800 0 0 {name=RF1 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -830 0 1 {name=p32 lab=sink}
 C {devices/lab_pin.sym} 1200 -770 0 1 {name=p33 lab=mid}
@@ -139,13 +139,14 @@ C {devices/lab_pin.sym} 900 -270 0 1 {name=p75 lab=VSSA}
 T {quarter of CH for
 a quarter of the
 current} 880 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RFR W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RFR W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=p76 lab=rhold}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=p77 lab=THR}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=p78 lab=VSSA}
-T {one fast section,
-THR leads RECT
-on a CM step} 1080 -250 0 0 0.2 0.2 {}
+T {as RF2, so both comparator
+inputs see the same source
+for its kickback; one section,
+so THR leads RECT on a CM step} 1080 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -300 0 0 {name=CFR model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -330 0 1 {name=p79 lab=THR}
 C {devices/lab_pin.sym} 1250 -270 0 1 {name=p80 lab=VSSA}

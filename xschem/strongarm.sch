@@ -20,40 +20,42 @@ C {devices/lab_pin.sym} 320 -890 0 1 {name=p10 lab=VDDA}
 C {devices/lab_pin.sym} 320 -860 0 1 {name=p11 lab=VDDA}
 T {hvt for low idle leakage,
 2 um for a fast first stage} 280 -815 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -740 0 0 {name=MIP W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -740 0 0 {name=MIP W=12 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -710 0 1 {name=p12 lab=dp}
 C {devices/lab_pin.sym} 180 -740 0 0 {name=p13 lab=INP}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=p14 lab=tail}
 C {devices/lab_pin.sym} 220 -740 0 1 {name=p15 lab=VDDA}
-T {lvt pair keeps headroom at
-0.15 to 0.55 V inputs,
-L=0.35 for offset} 180 -695 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -740 0 0 {name=MIN W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {standard Vt, 6 um2 each
+for 2.4 mV Vt sigma; inputs at
+0.15 to 0.55 V leave 1.1 V of Vgs} 180 -695 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -740 0 0 {name=MIN W=12 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -710 0 1 {name=p16 lab=dn}
 C {devices/lab_pin.sym} 380 -740 0 0 {name=p17 lab=INN}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=p18 lab=tail}
 C {devices/lab_pin.sym} 420 -740 0 1 {name=p19 lab=VDDA}
 T {as MIP} 380 -695 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -620 0 0 {name=MXP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -620 0 0 {name=MXP W=4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=p20 lab=xp}
 C {devices/lab_pin.sym} 180 -620 0 0 {name=p21 lab=xn}
 C {devices/lab_pin.sym} 220 -650 0 1 {name=p22 lab=dp}
 C {devices/lab_pin.sym} 220 -620 0 1 {name=p23 lab=VDDA}
 T {regenerative pfets,
-small to load dp, dn lightly} 180 -575 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -620 0 0 {name=MXN W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+L=0.3 for matching, 5 mV Vt
+sigma before the first stage gain} 180 -575 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -620 0 0 {name=MXN W=4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=p24 lab=xn}
 C {devices/lab_pin.sym} 380 -620 0 0 {name=p25 lab=xp}
 C {devices/lab_pin.sym} 420 -650 0 1 {name=p26 lab=dn}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=p27 lab=VDDA}
 T {as MXP} 380 -575 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MLP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MLP W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=p28 lab=xp}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=p29 lab=xn}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=p30 lab=VSSA}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=p31 lab=VSSA}
-T {nfet half of the latch} 180 -455 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=MLN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nfet half of the latch,
+0.6 um2 for 4.3 mV Vt sigma} 180 -455 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=MLN W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=p32 lab=xn}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=p33 lab=xp}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=p34 lab=VSSA}
