@@ -1,5 +1,7 @@
 * ticquad detector trip point
-.param cm=0.85 amp=0 inject=5u ramp=3u
+
+* Tank common mode as in the wake runs (1.08 V at tt, 1.18 V at ss_hot), no swing by default
+.param cm=1.1 amp=0 inject=5u ramp=3u
 .csparam swing={amp}
 
 * Supplies

@@ -40,10 +40,10 @@ Bank switch voltages
    reached 2.11 to 2.15 V in steady oscillation and 2.34 to 2.44 V just after EN (tt code 3,
    ff_hot code 5). The bank inverters now run from VVAR, so an off switch's ends sit at VVAR.
    The wake bench prints the largest gate-source, gate-drain and drain-source voltage of every
-   core device over both wake-ups (core_device_voltage). Its runs on 2026-12-22 give
-   1.959 V and at ss_hot 1.903 V, both on the on switch of bank bit 1, whose gate sits at VDDD
-   while its source swings below VSSA with the tank common mode. The on switches still exceed
-   the 1.95 V rating at tt, so this row is open.
+   core device over both wake-ups (core_device_voltage). Its runs on 2026-12-22 give 1.959 V at
+   tt, 1.865 V at ss_cold, 1.903 V at ss_hot and 2.121 V at ff_hot, each on an on switch (bit 1,
+   or bit 2 at ff_hot), whose gate sits at VDDD while its source swings below VSSA with the tank.
+   The on switches still exceed the 1.95 V rating at tt and ff_hot, so this row is open.
 
 Band centred low
    With a fixed tank capacitor of 0.58 pF the typical corner needed code 2 and code 0 did not
@@ -217,15 +217,16 @@ Comparator kickback
 
 Zero-swing margin below the comparator offset
    With no swing, RECT - THR sat 17 to 22 mV below the trip point, and the trip point spread
-   with 24.9 mV sigma over 16 seeds at tt (det_offset bench with the first comparator,
-   2026-12-22). Most of it came from the lvt input pair, whose matching constant is 1.9 times
+   with 24.9 mV sigma over 16 seeds at tt (det_offset bench with the first comparator
+   and a 0.85 V common mode, 2026-12-22). Most of it came from the lvt input pair, whose matching constant is 1.9 times
    that of the standard pfet, at 2.1 um2 per device, and from the 0.15 um long latch devices.
    The input pair is now standard pfet_01v8 at 12/0.5, the latch pfets 4/0.3 and the latch
-   nfets 2/0.3, and ROFF is 6 um long, which drops 33 mV at 40 uA. Over 16 seeds at tt the trip
-   needs RECT - THR to rise by 25.1 to 46.6 mV, 32.0 mV on average with 5.36 mV sigma. Without
-   mismatch the margin is 29.6 to 36.7 mV at the four corners, and at the final swing
-   RECT - THR is 116 mV at tt and 57 mV at ss_hot, where the single-ended tank amplitude is
-   195 mV (wake bench, 2026-12-22).
+   nfets 2/0.3, and ROFF is 6 um long, which drops 33 mV at 40 uA. With the tank nodes at rest
+   on 1.1 V, over 16 seeds at tt, the trip needs RECT - THR to rise by 32.0 to 55.0 mV, 39.9 mV
+   on average with 5.66 mV sigma. Without mismatch the margin is 36.4 to 45.9 mV at the four
+   corners. At the smallest final swing, a single-ended tank amplitude of 195 mV at ss_hot,
+   RECT - THR is 57 mV in the wake bench, and det_offset with that swing on a 1.18 V common mode
+   needs RECT - THR to fall by 42.0 mV before DET releases, 7.4 sigma (runs of 2026-12-22).
 
 Kickback through unequal filter resistors
    The larger input pair kicks more charge onto RECT and THR at each evaluation. RECT saw it
