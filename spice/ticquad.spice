@@ -79,13 +79,16 @@ xrx_en2 en_b en_d VDDD VSSA tq_inv wn=1 wp=2
 xrx_clk REFCLK en_b refclk_g VDDD VSSA tq_clock_gate
 
 * Bank pin receivers on VDDD, so no VDDA gate sees a BANK level
-* The second stage drives the switch gates of both cores, 560 um of gate width.
+* The bank switches open while bias_en is low. At power-down the tank common mode
+* falls by about 1 V, and an on switch would see its ends pulled 0.2 V below VSSA
+* under a gate at VDDD. The second stage drives the switch gates of both cores,
+* up to 320 um of gate width a bit.
 xrx_bank0a BANK0 bank0_b VDDD VSSA tq_inv wn=0.5 wp=1
-xrx_bank0b bank0_b bank0_d VDDD VSSA tq_inv wn=2 wp=4
+xrx_bank0b bank0_b bias_en_b bank0_d VDDD VSSA tq_nor2 wn=2 wp=8
 xrx_bank1a BANK1 bank1_b VDDD VSSA tq_inv wn=0.5 wp=1
-xrx_bank1b bank1_b bank1_d VDDD VSSA tq_inv wn=2 wp=4
+xrx_bank1b bank1_b bias_en_b bank1_d VDDD VSSA tq_nor2 wn=2 wp=8
 xrx_bank2a BANK2 bank2_b VDDD VSSA tq_inv wn=0.5 wp=1
-xrx_bank2b bank2_b bank2_d VDDD VSSA tq_inv wn=2 wp=4
+xrx_bank2b bank2_b bias_en_b bank2_d VDDD VSSA tq_nor2 wn=2 wp=8
 
 * Detector decision, forced low until the bias reports its reference
 xdet_gate det bias_ok det_n VDDD VSSA tq_nand2 wn=1 wp=1
