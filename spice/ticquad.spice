@@ -82,12 +82,14 @@ xrx_clk REFCLK en_b refclk_g VDDD VSSA tq_clock_gate
 * The bank switches open while bias_en is low. At power-down the tank common mode
 * falls by about 1 V, and an on switch would see its ends pulled 0.2 V below VSSA
 * under a gate at VDDD. The second stage drives the switch gates of both cores,
-* up to 320 um of gate width a bit.
-xrx_bank0a BANK0 bank0_b VDDD VSSA tq_inv wn=0.5 wp=1
+* up to 320 um of gate width a bit. The first stage is a NAND with bias_en, so
+* in power-down both pfets of each NOR are off in series: one off 8 um pfet per
+* bit leaked 0.3 uA from VDDD at ff, 85 C.
+xrx_bank0a BANK0 bias_en bank0_b VDDD VSSA tq_nand2 wn=0.5 wp=1
 xrx_bank0b bank0_b bias_en_b bank0_d VDDD VSSA tq_nor2 wn=2 wp=8
-xrx_bank1a BANK1 bank1_b VDDD VSSA tq_inv wn=0.5 wp=1
+xrx_bank1a BANK1 bias_en bank1_b VDDD VSSA tq_nand2 wn=0.5 wp=1
 xrx_bank1b bank1_b bias_en_b bank1_d VDDD VSSA tq_nor2 wn=2 wp=8
-xrx_bank2a BANK2 bank2_b VDDD VSSA tq_inv wn=0.5 wp=1
+xrx_bank2a BANK2 bias_en bank2_b VDDD VSSA tq_nand2 wn=0.5 wp=1
 xrx_bank2b bank2_b bias_en_b bank2_d VDDD VSSA tq_nor2 wn=2 wp=8
 
 * Detector decision, forced low until the bias reports its reference
