@@ -131,3 +131,19 @@ def fail(error):
     """Report a failed bench and return its exit status."""
     print(f"error: {error}", file=sys.stderr)
     return 1
+
+
+def with_macro(deck_text, macro_path):
+    """Return a deck that includes a copy of the macro in place of spice/ticquad.spice."""
+    original = f".include {ROOT / 'spice' / 'ticquad.spice'}"
+    if original not in deck_text:
+        raise BenchError("the deck does not include the macro")
+    return deck_text.replace(original, f".include {macro_path}")
+
+
+def subcircuit_lines(netlist_text, name):
+    """Return the lines of one subcircuit, continuation lines joined, or raise BenchError."""
+    body = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist_text, re.S | re.M | re.I)
+    if not body:
+        raise BenchError(f"subcircuit {name} is not in the netlist")
+    return re.sub(r"\n\+", " ", body.group(0)).splitlines()

@@ -67,13 +67,39 @@ Sequencer output at the operating point
    time 0 even with EN high. Every macro deck releases the bias in the transient and waits for
    the tail before the kick.
 
-Phase noise estimate and the injection window
-   The mean of each sensitivity function (c0) carries the flicker noise of the core nfets,
-   whose corner is near 100 MHz, so it sets the estimate. Measured 2.5 ns after 10 fC
-   injections spaced 4 ns apart, the mean was still mixed with the relaxation of the amplitude
-   and of the I/Q phase difference, and the estimate at ff, 85 C read -113.6 dBc/Hz. With 30 fC
-   spaced 5 ns apart and measured after 3 ns it reads -110.8 dBc/Hz, while tt moved by 0.1 dB.
-   Treat the estimate as good to a few dB.
+Phase noise means from the injection window
+   The mean of each sensitivity function (c0) carries the flicker noise of the core nfets and
+   the low-frequency density of the tank loss, so it sets much of the estimate. Taken from the
+   injections, it moved with the wait after each injection: at ff, 85 C the estimate read
+   -110.8, -106.4, -106.3 and -103.9 dBc/Hz for waits of 3, 4.5, 6 and 9 ns, while the charge
+   (10 to 60 fC) moved it by 0.02 dB. The phase after an injection keeps drifting for tens of
+   nanoseconds, because the amplitude, the I/Q phase difference and the varactor gate bias
+   relax, and no short window captures that drift. The mean is now taken from the static
+   frequency shift of a held DC current at the source (mean = q_max 2 pi df / I), and only
+   the harmonics come from the injections. The bench log prints both means side by side.
+
+Held steps and the varactor gate common mode
+   A held step at a core device moves the tank common mode, and the four varactor gates follow
+   it through their coupling capacitors and relax back to VVAR with a time constant of about 60
+   ns (the 4.9 kohm gate resistors and the VVAR divider against 24 pF). Their common mode moves
+   the frequency by about -260 MHz/V, so a 20 uA step in an nfet read -75 kHz 10 ns after the
+   step and -95 kHz after 150 ns, still drifting. Waiting five time constants for each of 28
+   steps would have cost about 4 us of transient. The bench measures each step over two short
+   windows 10 to 16 ns after it, records the deviation of the varactor gate common mode from
+   the level that it takes at DC, and fits one slope for that deviation over all steps, fixed
+   mostly by a 45 ns step of VVAR itself. The settled shift is the fitted shift at zero
+   deviation. On the circuit before the bias line filters, at ff, 85 C, a 20 uA nfet step read
+   -98 kHz this way from windows 5 to 30 ns after the step, against -97 kHz extrapolated from a
+   150 ns hold. The static value leaves out the part of the varactor gate path that still
+   passes at 1 MHz (about a third, in quadrature), which adds less than 0.3 dB on any source.
+
+Filters shorted in the phase noise runs
+   The VTAIL and VBP filters of the bias cell hold their port for microseconds, so a series
+   step at the core's port would barely reach the core within a window, and a step at a core
+   device would leave the tail and pfet gate bias displaced. The transient runs of the phase
+   noise bench short each filter with a 0 V source from the filter's input (tail_ref, vbp_ref)
+   to the port, in the unperturbed run too. No DC current flows in a filter, so the DC levels
+   are those of the real circuit, and the line steps are made in that source.
 
 Noise density of the tank inductor
    The densities were first taken through a 1 ohm sense resistor, which is not small against the
@@ -138,6 +164,30 @@ Clamp charge at release
 Power-down leakage
    A 40 um pfet_01v8 switch on the fast VVAR divider leaked 1.2 uA at ff, 85 C and 1.89 V. The
    divider switches are pfet_01v8_hvt.
+
+Bias line noise
+   The tail mirror and the pfet gate replica take their reference from small nfets (W = 2 um, L
+   = 0.5 um), whose 1/f noise gave 62 to 67 nV/rtHz at VTAIL and about 240 nV/rtHz at VBP at 1
+   MHz with both cores as load (62 and 245 nV/rtHz at tt). Through the tails' 18 to 20 mS and
+   the mirror ratio of 41.7 that is about 3,500 times the tail's own noise. VTAIL and VBP now
+   reach the cores through res_high_po low-pass filters: 600 kohm against the 4.5 pF of tail
+   gates (60 kHz) and 660 kohm against the 2.4 pF of the core pfet gate nodes (100 kHz). At tt
+   the ports then carry 6.0 and 24 nV/rtHz at 1 MHz, and VVAR, which picked up the tail noise
+   through the tank common mode and the varactor coupling capacitors, falls from 27 to 5.4
+   nV/rtHz. A 1.8 pF MIM capacitor on VBP was tried and left out, because it slowed the pfet
+   gate bias and with it the tail (bias_start 53.4 ns at tt with it, 45.6 ns without it, with
+   the filter switches of that trial).
+
+Fast charge into a filtered port
+   While FAST is high, an nfet from the fast copy shorts each filter, so the ports charge as
+   fast as before. Three details matter. The fast copy is pulled to VDDA outside FAST, so a
+   standard-Vt pfet in that switch leaked 134 nA into the 600 kohm port at ff, 85 C; the switch
+   is an nfet only (6 pA). Its gate is FAST itself, not the decoded fast_on, because fast_on
+   falls about 1 ns after the fast sinks start to release, and the fast copy's current then
+   pushed VBP up by 3 mV for microseconds. And the channel charge of the switch, left on a port
+   that no low impedance restores, moved VTAIL by about -1 mV (tail current +0.9% at tt) until
+   the filter let it go; a dummy nfet on each port, gated by fast_off, takes it back (7 um on
+   VTAIL, 3 um on VBP), and the tail current now moves by 0.07% when FAST falls at tt.
 
 Bias testbench load
    The cores start oscillating from the bias step, and 1 ns averages of their supply current

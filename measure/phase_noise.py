@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError, crossings, read_wrdata, resolve_path
+from .waveform import WaveformError, crossings, read_wrdata, resolve_path, window_mask
 
 
 @dataclass
@@ -44,6 +44,14 @@ class Isf:
         terms = self.c[1:] * np.cos(np.multiply.outer(x, harmonics) + self.theta[1:])
         return self.mean + terms.sum(axis=-1)
 
+    def with_mean(self, mean):
+        """Return a copy whose mean is ``mean``, with the harmonics kept."""
+        if not np.isfinite(mean):
+            raise ValueError("the mean of Gamma must be finite")
+        c = self.c.copy()
+        c[0] = 2 * mean
+        return Isf(c, self.theta.copy(), self.gamma - self.mean + mean, self.q_max)
+
 
 @dataclass
 class NoiseSource:
@@ -58,6 +66,21 @@ class NoiseSource:
     density: float
     isf: Isf
     flicker_corner_hz: float = 0.0
+
+
+@dataclass
+class LineSource:
+    """A low-frequency source with a static frequency sensitivity.
+
+    ``sensitivity`` is the static shift of the oscillation frequency per
+    unit of the source (Hz/V for a bias line, Hz/A for a current), and
+    ``density`` the one-sided density of the source at the offset (V^2/Hz
+    or A^2/Hz), flicker included.
+    """
+
+    name: str
+    density: float
+    sensitivity: float
 
 
 def phase_shift(reference_time, reference, perturbed_time, perturbed, start, stop, min_cycles=2):
@@ -111,6 +134,166 @@ def phase_shift(reference_time, reference, perturbed_time, perturbed, start, sto
         )
 
     return float(-2 * np.pi * delays.mean() / period)
+
+
+def frequency_shift(reference_time, reference, perturbed_time, perturbed, start, stop, min_cycles=20):
+    """Return the frequency shift of a perturbed run and its standard error, in Hz.
+
+    Both runs start from the same state and carry one differential signal.
+    Each zero crossing of the reference in [start, stop] is paired with the
+    nearest perturbed crossing of the same edge. A perturbed run at f + df
+    drifts against the reference by -df / f seconds per second, so df is
+    taken from the slope of the delays, fitted by least squares with one
+    offset for each edge. The standard error of that slope is the
+    resolution of the window. Raise WaveformError when the window holds
+    fewer than ``min_cycles`` full cycles or a pair differs by a quarter
+    period or more.
+    """
+    reference_time = np.asarray(reference_time, dtype=float)
+    perturbed_time = np.asarray(perturbed_time, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    perturbed = np.asarray(perturbed, dtype=float)
+    for time, name in ((reference_time, "reference"), (perturbed_time, "perturbed run")):
+        if not (time[0] <= start < stop <= time[-1]):
+            raise WaveformError(
+                f"window {start:.6g} to {stop:.6g} s is outside the {name}, {time[0]:.6g} to {time[-1]:.6g} s"
+            )
+
+    # Take the period of the reference
+    rising = crossings(reference_time, reference, 0.0, "rising", "cubic")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) - 1 < min_cycles:
+        raise WaveformError(
+            f"window {start:.6g} to {stop:.6g} s holds {max(len(rising) - 1, 0)} full cycles, {min_cycles} are needed"
+        )
+    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+
+    # Pair the crossings of each edge
+    moments, delays, edges = [], [], []
+    for number, edge in enumerate(("rising", "falling")):
+        own = crossings(reference_time, reference, 0.0, edge, "cubic")
+        own = own[(own >= start) & (own <= stop)]
+        other = crossings(perturbed_time, perturbed, 0.0, edge, "cubic")
+        if len(other) == 0:
+            raise WaveformError("perturbed run does not cross zero")
+        nearest = np.abs(other[None, :] - own[:, None]).argmin(axis=1)
+        moments.extend(own)
+        delays.extend(other[nearest] - own)
+        edges.extend([number] * len(own))
+    moments, delays, edges = np.array(moments), np.array(delays), np.array(edges)
+    if np.abs(delays).max() >= 0.25 * period:
+        raise WaveformError(
+            f"perturbed crossings move by {np.abs(delays).max():.3g} s, a quarter period or more,"
+            " so the perturbation is too large or the window too long"
+        )
+
+    # Fit one slope and an offset for each edge
+    middle = 0.5 * (start + stop)
+    design = np.column_stack([moments - middle, edges == 0, edges == 1]).astype(float)
+    solution, _, _, _ = np.linalg.lstsq(design, delays, rcond=None)
+    residual = delays - design @ solution
+    freedom = len(delays) - design.shape[1]
+    covariance = np.linalg.inv(design.T @ design) * (residual @ residual) / freedom
+    frequency = 1 / period
+    return float(-solution[0] * frequency), float(np.sqrt(covariance[0, 0]) * frequency)
+
+
+def static_sensitivity(shift_up, shift_down, step):
+    """Return the static sensitivity (Hz per unit) from the shifts at +step and -step.
+
+    The difference of the two shifts cancels the even-order part of the
+    response, so only the slope through the unperturbed point remains.
+    """
+    if not step > 0:
+        raise ValueError("the step must be positive")
+    if not (np.isfinite(shift_up) and np.isfinite(shift_down)):
+        raise ValueError("a frequency shift is not finite")
+    return float((shift_up - shift_down) / (2 * step))
+
+
+def cycle_mean(time, values, start, stop):
+    """Return the mean of ``values`` over [start, stop] by the trapezoid rule.
+
+    Give whole cycles of the oscillation, so that its ripple averages out.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    mask = window_mask(time, start, stop)
+    if mask.sum() < 2:
+        raise WaveformError(f"window {start:.6g} to {stop:.6g} s holds fewer than two samples")
+    inner_time, inner = time[mask], values[mask]
+
+    # Close the window at its exact ends
+    inner_time = np.concatenate([[start], inner_time, [stop]])
+    inner = np.concatenate([[np.interp(start, time, values)], inner, [np.interp(stop, time, values)]])
+    return float(np.trapezoid(inner, inner_time) / (stop - start))
+
+
+def settled_shifts(shifts, deviations, segments, groups):
+    """Return the frequency shift of each segment with its slow node back at its DC level.
+
+    Each window w of a held perturbation gives a frequency shift and the
+    deviation x of a slow node from the level that it takes at DC (the
+    common mode of the varactor gates, which their coupling capacitors
+    hold away from it for tens of nanoseconds). The shifts are fitted as
+
+        shift_w = c_s + S_g x_w
+
+    with one settled shift c_s for each segment s and one slope S_g for
+    each group g of segments that move the slow node in the same way. A
+    segment of one window only sets its own c_s, so the slopes come from
+    the segments with several windows. Return the settled shifts and
+    their standard errors as dictionaries keyed by segment, the slopes by
+    group and the rms residual of the fit (Hz). Raise ValueError when the
+    fit is underdetermined or an input is not finite.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    deviations = np.asarray(deviations, dtype=float)
+    segments = list(segments)
+    groups = list(groups)
+    if not (len(shifts) == len(deviations) == len(segments) == len(groups)) or not len(shifts):
+        raise ValueError("shifts, deviations, segments and groups must be equal, non-empty lists")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(deviations))):
+        raise ValueError("a shift or a deviation is not finite")
+    for segment in set(segments):
+        if len({group for name, group in zip(segments, groups) if name == segment}) != 1:
+            raise ValueError(f"segment {segment!r} lies in more than one group")
+
+    # Build one column per segment and one slope per group
+    names = list(dict.fromkeys(segments))
+    kinds = list(dict.fromkeys(groups))
+    design = np.zeros((len(shifts), len(names) + len(kinds)))
+    for row, (segment, group) in enumerate(zip(segments, groups)):
+        design[row, names.index(segment)] = 1.0
+        design[row, len(names) + kinds.index(group)] = deviations[row]
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("the windows do not determine every segment and slope; hold some segments longer")
+    solution, _, _, _ = np.linalg.lstsq(design, shifts, rcond=None)
+    residual = shifts - design @ solution
+    freedom = len(shifts) - design.shape[1]
+    if freedom < 1:
+        raise ValueError("no window is left to estimate the error of the fit")
+    variance = residual @ residual / freedom
+    covariance = np.linalg.inv(design.T @ design) * variance
+    settled = {name: float(solution[index]) for index, name in enumerate(names)}
+    errors = {name: float(np.sqrt(covariance[index, index])) for index, name in enumerate(names)}
+    slopes = {kind: float(solution[len(names) + index]) for index, kind in enumerate(kinds)}
+    return settled, errors, slopes, float(np.sqrt(variance))
+
+
+def static_mean(sensitivity, q_max):
+    """Return the mean of Gamma for a current source from its static sensitivity.
+
+    A DC current I at the source shifts the angular frequency by
+    c_0 I / (2 q_max), the first term of equation (1.6) of "Design of Low
+    Phase Noise Quadrature VCO and High Gain Down Conversion Mixer",
+    section 1.2, for a constant current and with the mean written c_0 / 2
+    as in :func:`isf_coefficients`. The mean is then q_max 2 pi df / I,
+    with ``sensitivity`` = df / I in Hz/A.
+    """
+    if not q_max > 0:
+        raise ValueError("q_max must be positive")
+    return float(2 * np.pi * sensitivity * q_max)
 
 
 def isf_coefficients(phase_shifts, charge, q_max, harmonics=None):
@@ -186,12 +369,35 @@ def sideband_power(source, offset_hz):
     return float((dc + harmonics) * source.density / (8 * isf.q_max**2 * omega**2))
 
 
+def line_sideband_power(source, offset_hz):
+    """Return a low-frequency source's sideband power relative to the carrier, per Hz.
+
+    A slow source x with static sensitivity K = df/dx modulates the phase
+    by 2 pi K x / (j 2 pi f), so L(f) = K^2 S_x(f) / (2 f^2). This is the
+    c_0 term of :func:`sideband_power` with c_0 = 2 q_max 2 pi K.
+    """
+    if not offset_hz > 0:
+        raise ValueError("offset must be positive")
+    if not source.density >= 0:
+        raise ValueError(f"{source.name}: noise density must not be negative")
+    if not np.isfinite(source.sensitivity):
+        raise ValueError(f"{source.name}: sensitivity is not finite")
+    return float(source.sensitivity**2 * source.density / (2 * offset_hz**2))
+
+
+def source_power(source, offset_hz):
+    """Return the sideband power of either kind of source."""
+    if isinstance(source, LineSource):
+        return line_sideband_power(source, offset_hz)
+    return sideband_power(source, offset_hz)
+
+
 def phase_noise_dbc(sources, offset_hz):
     """Return the phase noise estimate L(offset) in dBc/Hz, summed over sources."""
     sources = list(sources)
     if not sources:
         raise ValueError("no noise source given")
-    total = sum(sideband_power(source, offset_hz) for source in sources)
+    total = sum(source_power(source, offset_hz) for source in sources)
     if not total > 0:
         raise ValueError("total sideband power is zero")
     return float(10 * np.log10(total))

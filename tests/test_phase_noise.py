@@ -7,12 +7,19 @@ import pytest
 
 from measure import phase_noise
 from measure.phase_noise import (
+    LineSource,
     NoiseSource,
+    cycle_mean,
     figure_name,
+    frequency_shift,
     isf_coefficients,
+    line_sideband_power,
     phase_noise_dbc,
     phase_shift,
+    settled_shifts,
     sideband_power,
+    static_mean,
+    static_sensitivity,
 )
 from measure.waveform import WaveformError, write_wrdata
 
@@ -172,6 +179,184 @@ def test_phase_shift_input_checks():
         phase_shift(time, reference, time[time < 25e-9], reference[time < 25e-9], 10e-9, 30e-9)
     with pytest.raises(WaveformError, match="does not cross"):
         phase_shift(time, reference, time, np.full_like(time, 0.3), 10e-9, 30e-9)
+
+
+def shifted_sine(time, shift_hz, moment=20e-9):
+    """Return a sine that moves to frequency + shift_hz at ``moment``, with a decaying bump."""
+    late = np.clip(time - moment, 0, None)
+    bump = 0.2 * np.exp(-late / 1e-9) * (time > moment)
+    return (1 + bump) * np.sin(OMEGA * time + 0.7 + 2 * np.pi * shift_hz * late)
+
+
+@pytest.mark.parametrize("shift_hz", [5e3, -5e3, 120e3])
+def test_frequency_shift_of_known_offset(shift_hz):
+    # A faster perturbed run must read as a positive shift
+    reference_time = uneven_time(160e-9, seed=31)
+    perturbed_time = uneven_time(160e-9, seed=32)
+    reference = np.sin(OMEGA * reference_time + 0.7)
+    perturbed = shifted_sine(perturbed_time, shift_hz)
+    found, error = frequency_shift(reference_time, reference, perturbed_time, perturbed, 40e-9, 150e-9)
+    assert found == pytest.approx(shift_hz, rel=2e-3)
+    assert error < 50.0
+
+
+def test_frequency_shift_in_both_orders():
+    first_time = uneven_time(160e-9, seed=33)
+    second_time = uneven_time(160e-9, seed=34)
+    first = np.sin(OMEGA * first_time + 0.7)
+    second = shifted_sine(second_time, 30e3)
+    forward, _ = frequency_shift(first_time, first, second_time, second, 40e-9, 150e-9)
+    backward, _ = frequency_shift(second_time, second, first_time, first, 40e-9, 150e-9)
+    assert forward == pytest.approx(30e3, rel=2e-3)
+    assert backward == pytest.approx(-30e3, rel=2e-3)
+
+
+def test_frequency_shift_input_checks():
+    time = uneven_time(160e-9, seed=35)
+    reference = np.sin(OMEGA * time)
+    with pytest.raises(WaveformError, match="full cycles"):
+        frequency_shift(time, reference, time, reference, 40e-9, 45e-9)
+    with pytest.raises(WaveformError, match="quarter period"):
+        frequency_shift(time, reference, time, shifted_sine(time, 3e6, moment=0.0), 40e-9, 150e-9)
+    with pytest.raises(WaveformError, match="outside"):
+        frequency_shift(time, reference, time[time < 100e-9], reference[time < 100e-9], 40e-9, 150e-9)
+    with pytest.raises(WaveformError, match="does not cross"):
+        frequency_shift(time, reference, time, np.full_like(time, 0.3), 40e-9, 150e-9)
+
+
+def test_static_sensitivity_cancels_even_order():
+    # df = 1e9 I + 3e12 I^2 at +-20 uA
+    def response(current):
+        return 1e9 * current + 3e12 * current**2
+
+    assert static_sensitivity(response(20e-6), response(-20e-6), 20e-6) == pytest.approx(1e9, rel=1e-12)
+    assert static_sensitivity(response(-20e-6), response(20e-6), 20e-6) == pytest.approx(-1e9, rel=1e-12)
+    with pytest.raises(ValueError, match="positive"):
+        static_sensitivity(1.0, 2.0, 0.0)
+    with pytest.raises(ValueError, match="finite"):
+        static_sensitivity(np.nan, 2.0, 20e-6)
+
+
+def test_static_mean_from_frequency_shift():
+    # A mean of -0.037 with q_max 1.2 pC shifts 2.44 GHz by mean I / (2 pi q_max) at +-20 uA
+    mean, q_max, current = -0.037, 1.2e-12, 20e-6
+    shift = mean * current / (2 * np.pi * q_max)
+    assert shift == pytest.approx(-98.14e3, rel=1e-3)
+    reference_time = uneven_time(160e-9, seed=36)
+    reference = np.sin(OMEGA * reference_time + 0.7)
+    shifts = []
+    for sign, seed in ((1, 37), (-1, 38)):
+        time = uneven_time(160e-9, seed=seed)
+        found, _ = frequency_shift(reference_time, reference, time, shifted_sine(time, sign * shift), 40e-9, 150e-9)
+        shifts.append(found)
+    sensitivity = static_sensitivity(shifts[0], shifts[1], current)
+    assert static_mean(sensitivity, q_max) == pytest.approx(mean, rel=3e-3)
+    with pytest.raises(ValueError, match="q_max"):
+        static_mean(sensitivity, 0.0)
+
+
+def test_static_mean_replaces_injection_mean():
+    isf = isf_coefficients(known_gamma(sample_phases(16)) * 1e-3, 1e-15, 1e-12)
+    static = isf.with_mean(-0.05)
+    assert static.mean == pytest.approx(-0.05, abs=1e-12)
+    assert static.c[1:] == pytest.approx(isf.c[1:], abs=1e-12)
+    assert static.theta == pytest.approx(isf.theta, abs=1e-12)
+    assert static.rms == pytest.approx(math.sqrt(0.05**2 + 0.8**2 / 2 + 0.2**2 / 2), abs=1e-12)
+    assert isf.mean == pytest.approx(0.3, abs=1e-12)
+    with pytest.raises(ValueError, match="finite"):
+        isf.with_mean(np.inf)
+
+
+def test_line_source_of_known_sensitivity():
+    # 100 MHz/V on a line of 10 nV/rtHz: K^2 S / (2 f^2) at 1 MHz
+    line = LineSource("line", 1e-16, 1e8)
+    assert 10 * math.log10(line_sideband_power(line, 1e6)) == pytest.approx(-123.010, abs=1e-3)
+    assert phase_noise_dbc([line], 1e5) - phase_noise_dbc([line], 1e6) == pytest.approx(20.0, abs=1e-9)
+    assert line_sideband_power(LineSource("negative", 1e-16, -1e8), 1e6) == pytest.approx(
+        line_sideband_power(line, 1e6), rel=1e-12
+    )
+
+    # The same source as the c_0 term of the sideband expression
+    q_max = 1e-12
+    isf = isf_coefficients(np.zeros(8), 1e-15, q_max).with_mean(q_max * 2 * np.pi * 1e8)
+    assert sideband_power(NoiseSource("dc", 1e-16, isf), 1e6) == pytest.approx(line_sideband_power(line, 1e6), rel=1e-12)
+
+
+def test_line_and_device_sources_add():
+    device = NoiseSource("device", 1e-22, isf_coefficients(known_gamma(sample_phases(16)) * 1e-3, 1e-15, 1e-12))
+    line = LineSource("line", 4e-17, 5e7)
+    total = sideband_power(device, 1e6) + line_sideband_power(line, 1e6)
+    assert phase_noise_dbc([device, line], 1e6) == pytest.approx(10 * math.log10(total), abs=1e-9)
+    assert phase_noise_dbc([line, device], 1e6) == pytest.approx(10 * math.log10(total), abs=1e-9)
+
+
+def test_line_source_input_checks():
+    with pytest.raises(ValueError, match="negative"):
+        line_sideband_power(LineSource("bad", -1e-16, 1e8), 1e6)
+    with pytest.raises(ValueError, match="not finite"):
+        line_sideband_power(LineSource("bad", 1e-16, np.nan), 1e6)
+    with pytest.raises(ValueError, match="offset"):
+        line_sideband_power(LineSource("good", 1e-16, 1e8), 0.0)
+
+
+def test_cycle_mean_of_offset_sine():
+    time = uneven_time(20e-9, seed=41)
+    values = 1.2 + 0.4 * np.sin(OMEGA * time + 0.3)
+    start = 2e-9
+    assert cycle_mean(time, values, start, start + 20 / FREQUENCY) == pytest.approx(1.2, abs=2e-5)
+    with pytest.raises(WaveformError, match="outside"):
+        cycle_mean(time, values, start, 30e-9)
+
+
+def slow_mode_windows():
+    """Return windows of two long and two short segments on a decaying slow node."""
+    settled = {"long+": -100e3, "long-": 98e3, "short+": 30e3, "short-": -31e3, "line+": 290e3, "line-": -280e3}
+    slopes = {"core": -2.75e8, "line": -1.9e8}
+    rows = []
+    for segment, count, size, group in (("long+", 8, -9e-5, "core"), ("long-", 8, 8e-5, "core"),
+                                        ("short+", 2, 2e-5, "core"), ("short-", 2, -3e-5, "core"),
+                                        ("line+", 6, -7e-4, "line"), ("line-", 6, 6e-4, "line")):
+        for window in range(count):
+            deviation = size * np.exp(-window * 5e-9 / 60e-9)
+            rows.append((settled[segment] + slopes[group] * deviation, deviation, segment, group))
+    return rows, settled, slopes
+
+
+def test_settled_shifts_remove_the_slow_node():
+    rows, settled, slopes = slow_mode_windows()
+    shifts, deviations, segments, groups = zip(*rows)
+    found, errors, slope, residual = settled_shifts(shifts, deviations, segments, groups)
+    assert found == pytest.approx(settled, abs=1e-3)
+    assert slope == pytest.approx(slopes, rel=1e-9)
+    assert residual < 1e-3
+    assert all(error < 1e-3 for error in errors.values())
+
+    # The raw windows of the short segment miss its settled shift by the slow node's share
+    assert shifts[16] - settled["short+"] == pytest.approx(-2.75e8 * 2e-5, rel=1e-9)
+
+
+def test_settled_shifts_in_reverse_order():
+    rows, settled, slopes = slow_mode_windows()
+    shifts, deviations, segments, groups = zip(*reversed(rows))
+    found, _, slope, _ = settled_shifts(shifts, deviations, segments, groups)
+    assert found == pytest.approx(settled, abs=1e-3)
+    assert slope == pytest.approx(slopes, rel=1e-9)
+
+
+def test_settled_shifts_input_checks():
+    rows, _, _ = slow_mode_windows()
+    shifts, deviations, segments, groups = zip(*rows)
+    with pytest.raises(ValueError, match="equal"):
+        settled_shifts(shifts[:-1], deviations, segments, groups)
+    with pytest.raises(ValueError, match="not finite"):
+        settled_shifts((np.nan,) + shifts[1:], deviations, segments, groups)
+    with pytest.raises(ValueError, match="more than one group"):
+        settled_shifts(shifts, deviations, segments, ("line",) + groups[1:])
+
+    # Segments of one window each cannot fix a slope
+    short = [row for row in rows if row[2].startswith("short")][::2]
+    with pytest.raises(ValueError, match="do not determine"):
+        settled_shifts(*zip(*short))
 
 
 def test_figure_name():

@@ -84,7 +84,7 @@ C {sky130_fd_pr/res_high_po.sym} 540 -1240 0 0 {name=Rdiode W=1 L=44.94 model=re
 C {devices/lab_pin.sym} 540 -1270 0 1 {name=l43 lab=IREF}
 C {devices/lab_pin.sym} 540 -1210 0 1 {name=l44 lab=diode_drain}
 C {devices/lab_pin.sym} 520 -1240 0 0 {name=l45 lab=VSSA}
-T {15 kohm drops 0.3 V, so the diode Vds is near the sinks at VTAIL} 520 -1195 0 0 0.2 0.2 {}
+T {15 kohm drops 0.3 V, so the diode Vds is near that of the tail sinks} 520 -1195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -1240 0 0 {name=Mdiode W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -1270 0 1 {name=l46 lab=diode_drain}
 C {devices/lab_pin.sym} 980 -1210 0 1 {name=l47 lab=VSSA}
@@ -104,22 +104,22 @@ T {Tail reference} 40 -1580 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -1750 0 0 {name=Mref W=19.2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 -1780 0 1 {name=l55 lab=VDDA}
 C {devices/lab_pin.sym} 140 -1720 0 1 {name=l56 lab=ref_source}
-C {devices/lab_pin.sym} 100 -1750 0 0 {name=l57 lab=VTAIL}
+C {devices/lab_pin.sym} 100 -1750 0 0 {name=l57 lab=tail_ref}
 C {devices/lab_pin.sym} 140 -1750 0 1 {name=l58 lab=VDDA}
 T {one 19.2 um finger at 60 uA, the tail density (ratio 41.7)} 100 -1705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -1750 0 0 {name=Mref_cas W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -1780 0 1 {name=l59 lab=ref_source}
 C {devices/lab_pin.sym} 560 -1720 0 1 {name=l60 lab=ref_cascode}
-C {devices/lab_pin.sym} 520 -1750 0 0 {name=l61 lab=VBP}
+C {devices/lab_pin.sym} 520 -1750 0 0 {name=l61 lab=vbp_ref}
 C {devices/lab_pin.sym} 560 -1750 0 1 {name=l62 lab=VDDA}
 T {core pfet replica at 60 uA} 520 -1705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 -1750 0 0 {name=Rref W=1 L=20.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -1780 0 1 {name=l63 lab=ref_cascode}
-C {devices/lab_pin.sym} 960 -1720 0 1 {name=l64 lab=VTAIL}
+C {devices/lab_pin.sym} 960 -1720 0 1 {name=l64 lab=tail_ref}
 C {devices/lab_pin.sym} 940 -1750 0 0 {name=l65 lab=VSSA}
 T {7.2 kohm raises the cascode drain to near the core pfet Vsd} 940 -1705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -1750 0 0 {name=Mref_sink W=2 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -1780 0 1 {name=l66 lab=VTAIL}
+C {devices/lab_pin.sym} 1400 -1780 0 1 {name=l66 lab=tail_ref}
 C {devices/lab_pin.sym} 1400 -1720 0 1 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 1360 -1750 0 0 {name=l68 lab=IREF}
 C {devices/lab_pin.sym} 1400 -1750 0 1 {name=l69 lab=VSSA}
@@ -143,7 +143,7 @@ T {four copies of the tail reference, 240 uA} 100 -2215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -2260 0 0 {name=Mfref_cas W=4.8 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -2290 0 1 {name=l79 lab=fast_source}
 C {devices/lab_pin.sym} 560 -2230 0 1 {name=l80 lab=fast_cascode}
-C {devices/lab_pin.sym} 520 -2260 0 0 {name=l81 lab=VBP}
+C {devices/lab_pin.sym} 520 -2260 0 0 {name=l81 lab=vbp_ref}
 C {devices/lab_pin.sym} 560 -2260 0 1 {name=l82 lab=VDDA}
 T {four copies of the cascode} 520 -2215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 -2260 0 0 {name=Rfref W=1 L=20.96 model=res_high_po spiceprefix=X mult=4}
@@ -165,12 +165,12 @@ C {devices/lab_pin.sym} 1820 -2260 0 1 {name=l93 lab=VDDA}
 T {holds the copy off outside FAST} 1780 -2215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 -2260 0 0 {name=Mtail_pass_n W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -2290 0 1 {name=l94 lab=fast_tail}
-C {devices/lab_pin.sym} 2240 -2230 0 1 {name=l95 lab=VTAIL}
+C {devices/lab_pin.sym} 2240 -2230 0 1 {name=l95 lab=tail_ref}
 C {devices/lab_pin.sym} 2200 -2260 0 0 {name=l96 lab=fast_on}
 C {devices/lab_pin.sym} 2240 -2260 0 1 {name=l97 lab=VSSA}
 T {wide pass, small drop at the 240 uA slew current} 2200 -2215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -2520 0 0 {name=Mtail_pass_p W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 -2550 0 1 {name=l98 lab=VTAIL}
+C {devices/lab_pin.sym} 140 -2550 0 1 {name=l98 lab=tail_ref}
 C {devices/lab_pin.sym} 140 -2490 0 1 {name=l99 lab=fast_tail}
 C {devices/lab_pin.sym} 100 -2520 0 0 {name=l100 lab=fast_off}
 C {devices/lab_pin.sym} 140 -2520 0 1 {name=l101 lab=VDDA}
@@ -201,12 +201,12 @@ C {devices/lab_pin.sym} 100 -3030 0 0 {name=l116 lab=VSSA}
 T {8 kohm, 0.32 V at 40 uA puts SP about 0.25 V below VDDA} 100 -2985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -3030 0 0 {name=Mvbp W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -3060 0 1 {name=l117 lab=drop}
-C {devices/lab_pin.sym} 560 -3000 0 1 {name=l118 lab=VBP}
-C {devices/lab_pin.sym} 520 -3030 0 0 {name=l119 lab=VBP}
+C {devices/lab_pin.sym} 560 -3000 0 1 {name=l118 lab=vbp_ref}
+C {devices/lab_pin.sym} 520 -3030 0 0 {name=l119 lab=vbp_ref}
 C {devices/lab_pin.sym} 560 -3030 0 1 {name=l120 lab=VDDA}
 T {core pfet replica at 40 uA} 520 -2985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -3030 0 0 {name=Mvbp_sink W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 -3060 0 1 {name=l121 lab=VBP}
+C {devices/lab_pin.sym} 980 -3060 0 1 {name=l121 lab=vbp_ref}
 C {devices/lab_pin.sym} 980 -3000 0 1 {name=l122 lab=VSSA}
 C {devices/lab_pin.sym} 940 -3030 0 0 {name=l123 lab=IREF}
 C {devices/lab_pin.sym} 980 -3030 0 1 {name=l124 lab=VSSA}
@@ -246,12 +246,12 @@ C {devices/lab_pin.sym} 1400 -3540 0 1 {name=l144 lab=VDDA}
 T {holds the copy off outside FAST} 1360 -3495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -3540 0 0 {name=Mvbp_pass_n W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -3570 0 1 {name=l145 lab=fast_vbp}
-C {devices/lab_pin.sym} 1820 -3510 0 1 {name=l146 lab=VBP}
+C {devices/lab_pin.sym} 1820 -3510 0 1 {name=l146 lab=vbp_ref}
 C {devices/lab_pin.sym} 1780 -3540 0 0 {name=l147 lab=fast_on}
 C {devices/lab_pin.sym} 1820 -3540 0 1 {name=l148 lab=VSSA}
 T {wide pass, small drop at the 400 uA slew current} 1780 -3495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 -3540 0 0 {name=Mvbp_pass_p W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 -3570 0 1 {name=l149 lab=VBP}
+C {devices/lab_pin.sym} 2240 -3570 0 1 {name=l149 lab=vbp_ref}
 C {devices/lab_pin.sym} 2240 -3510 0 1 {name=l150 lab=fast_vbp}
 C {devices/lab_pin.sym} 2200 -3540 0 0 {name=l151 lab=fast_off}
 C {devices/lab_pin.sym} 2240 -3540 0 1 {name=l152 lab=VDDA}
@@ -260,13 +260,13 @@ T {Detector bias} 40 -3880 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -4050 0 0 {name=Mvbn_src W=3.2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 -4080 0 1 {name=l153 lab=VDDA}
 C {devices/lab_pin.sym} 140 -4020 0 1 {name=l154 lab=vbn_source}
-C {devices/lab_pin.sym} 100 -4050 0 0 {name=l155 lab=VTAIL}
+C {devices/lab_pin.sym} 100 -4050 0 0 {name=l155 lab=tail_ref}
 C {devices/lab_pin.sym} 140 -4050 0 1 {name=l156 lab=VDDA}
 T {tail density at 10 uA} 100 -4005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -4050 0 0 {name=Mvbn_cas W=0.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -4080 0 1 {name=l157 lab=vbn_source}
 C {devices/lab_pin.sym} 560 -4020 0 1 {name=l158 lab=VBN}
-C {devices/lab_pin.sym} 520 -4050 0 0 {name=l159 lab=VBP}
+C {devices/lab_pin.sym} 520 -4050 0 0 {name=l159 lab=vbp_ref}
 C {devices/lab_pin.sym} 560 -4050 0 1 {name=l160 lab=VDDA}
 T {cascode at the core pfet density} 520 -4005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -4050 0 0 {name=Mvbn W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -290,7 +290,7 @@ T {two copies, 20 uA while FAST} 1780 -4005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 -4050 0 0 {name=Mfvbn_cas W=1.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -4080 0 1 {name=l173 lab=fast_vbn_source}
 C {devices/lab_pin.sym} 2240 -4020 0 1 {name=l174 lab=VBN}
-C {devices/lab_pin.sym} 2200 -4050 0 0 {name=l175 lab=VBP}
+C {devices/lab_pin.sym} 2200 -4050 0 0 {name=l175 lab=vbp_ref}
 C {devices/lab_pin.sym} 2240 -4050 0 1 {name=l176 lab=VDDA}
 T {cascode for 20 uA} 2200 -4005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -4310 0 0 {name=Mfvbn W=2 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -436,3 +436,45 @@ T {minimum inverter, BIAS_OK drives gates only} 1360 -5805 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1800 -5850 0 0 {name=Cw_ok gnd=VSSA value=5f m=1}
 C {devices/lab_pin.sym} 1800 -5860 0 1 {name=l265 lab=BIAS_OK}
 T {estimated wire load} 1780 -5805 0 0 0.2 0.2 {}
+T {Tail filter} 40 -6190 0 0 0.6 0.6 {}
+C {sky130_fd_pr/res_high_po.sym} 120 -6360 0 0 {name=Rtf W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 -6390 0 1 {name=l266 lab=tail_ref}
+C {devices/lab_pin.sym} 120 -6330 0 1 {name=l267 lab=VTAIL}
+C {devices/lab_pin.sym} 100 -6360 0 0 {name=l268 lab=VSSA}
+T {600 kohm with the 4.5 pF of tail gates, 60 kHz, so the mirror noise is 24 dB down at 1 MHz} 100 -6315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -6360 0 0 {name=Mtf_n W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -6390 0 1 {name=l269 lab=fast_tail}
+C {devices/lab_pin.sym} 560 -6330 0 1 {name=l270 lab=VTAIL}
+C {devices/lab_pin.sym} 520 -6360 0 0 {name=l271 lab=FAST}
+C {devices/lab_pin.sym} 560 -6360 0 1 {name=l272 lab=VSSA}
+T {fast copy into VTAIL while FAST, as wide as the fast-path pass; gated by FAST so it opens before the fast sinks release, nfet only so no off pfet leaks into the 600 kohm port} 520 -6315 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1380 -6360 0 0 {name=Cw_tail_ref gnd=VSSA value=20f m=1}
+C {devices/lab_pin.sym} 1380 -6370 0 1 {name=l277 lab=tail_ref}
+T {estimated wire load} 1360 -6315 0 0 0.2 0.2 {}
+T {Core pfet bias filter} 40 -6700 0 0 0.6 0.6 {}
+C {sky130_fd_pr/res_high_po.sym} 120 -6870 0 0 {name=Rbf W=0.35 L=660 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 -6900 0 1 {name=l278 lab=vbp_ref}
+C {devices/lab_pin.sym} 120 -6840 0 1 {name=l279 lab=VBP}
+C {devices/lab_pin.sym} 100 -6870 0 0 {name=l280 lab=VSSA}
+T {660 kohm with the 2.4 pF of core pfet gate nodes, 100 kHz, 20 dB down at 1 MHz} 100 -6825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -6870 0 0 {name=Mbf_n W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -6900 0 1 {name=l283 lab=fast_vbp}
+C {devices/lab_pin.sym} 980 -6840 0 1 {name=l284 lab=VBP}
+C {devices/lab_pin.sym} 940 -6870 0 0 {name=l285 lab=FAST}
+C {devices/lab_pin.sym} 980 -6870 0 1 {name=l286 lab=VSSA}
+T {fast copy into VBP while FAST, as wide as the fast-path pass; gated by FAST so it opens before the fast sinks release, nfet only so no off pfet leaks into the 660 kohm port} 940 -6825 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1800 -6870 0 0 {name=Cw_vbp_ref gnd=VSSA value=20f m=1}
+C {devices/lab_pin.sym} 1800 -6880 0 1 {name=l291 lab=vbp_ref}
+T {estimated wire load} 1780 -6825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -6360 0 0 {name=Mtf_d W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -6390 0 1 {name=l292 lab=VTAIL}
+C {devices/lab_pin.sym} 1820 -6330 0 1 {name=l293 lab=VTAIL}
+C {devices/lab_pin.sym} 1780 -6360 0 0 {name=l294 lab=fast_off}
+C {devices/lab_pin.sym} 1820 -6360 0 1 {name=l295 lab=VSSA}
+T {dummy, takes back the channel charge that Mtf_n leaves on VTAIL; 7 um nulls the tail current step when FAST falls at tt} 1780 -6315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -6870 0 0 {name=Mbf_d W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -6900 0 1 {name=l296 lab=VBP}
+C {devices/lab_pin.sym} 2240 -6840 0 1 {name=l297 lab=VBP}
+C {devices/lab_pin.sym} 2200 -6870 0 0 {name=l298 lab=fast_off}
+C {devices/lab_pin.sym} 2240 -6870 0 1 {name=l299 lab=VSSA}
+T {dummy, takes back the channel charge that Mbf_n leaves on VBP; 3 um nulls the tail current step when FAST falls at tt} 2200 -6825 0 0 0.2 0.2 {}
