@@ -51,11 +51,11 @@ GATE_STEP = 0.5e-6
 LINE_STEPS = {"vtail": 1e-3, "vbp": 4e-3, "vvar": 1e-3}
 VVAR_HOLD = 45e-9
 SHORT_HOLD = 16e-9
-LINE_HOLD = 20e-9
+LINE_HOLD = 26e-9
 LONG_WAIT = 10e-9
 LONG_WINDOW = 5e-9
 SHORT_WAIT = 10e-9
-LINE_WAIT = 12e-9
+LINE_WAIT = 16e-9
 GUARD = 0.2e-9
 
 # Noiseless sense resistor, far below every source's own impedance
@@ -402,7 +402,7 @@ def held_shifts(reference, runs, segments, gates):
             deviations.append(deviation - target)
             names.append((segment["source"], segment["sign"]))
             groups.append("varactor gates")
-    return settled_shifts(shifts, deviations, names, groups)
+    return settled_shifts(shifts, deviations, names, groups, calibration={("vvar", 1), ("vvar", -1)})
 
 
 def main():
@@ -463,9 +463,10 @@ def main():
         for name, size in sizes.items():
             sensitivity[name] = static_sensitivity(settled[(name, 1)], settled[(name, -1)], size)
             resolution[name] = math.hypot(errors[(name, 1)], errors[(name, -1)]) / (2 * size)
+        worst = max(errors, key=errors.get)
         print(f"pnoise: held steps against the unperturbed run, the varactor gate common mode taken back to its DC level"
-              f" at {slopes['varactor gates'] / 1e6:.1f} MHz/V; {residual / 1e3:.2f} kHz rms residual per window,"
-              f" settled shifts resolved to {max(errors.values()) / 1e3:.2f} kHz or better")
+              f" at {slopes['varactor gates'] / 1e6:.1f} MHz/V from the VVAR steps ({residual / 1e3:.2f} kHz rms residual"
+              f" per window); settled shifts resolved to {errors[worst] / 1e3:.2f} kHz or better ({worst[0]})")
 
         # Device sources: harmonics from the injections, mean from the static shift
         perturbed = runs[1]

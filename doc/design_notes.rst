@@ -85,13 +85,15 @@ Held steps and the varactor gate common mode
    the frequency by about -260 MHz/V, so a 20 uA step in an nfet read -75 kHz 10 ns after the
    step and -95 kHz after 150 ns, still drifting. Waiting five time constants for each of 28
    steps would have cost about 4 us of transient. The bench measures each step over two short
-   windows 10 to 16 ns after it, records the deviation of the varactor gate common mode from
-   the level that it takes at DC, and fits one slope for that deviation over all steps, fixed
-   mostly by a 45 ns step of VVAR itself. The settled shift is the fitted shift at zero
-   deviation. On the circuit before the bias line filters, at ff, 85 C, a 20 uA nfet step read
-   -98 kHz this way from windows 5 to 30 ns after the step, against -97 kHz extrapolated from a
-   150 ns hold. The static value leaves out the part of the varactor gate path that still
-   passes at 1 MHz (about a third, in quadrature), which adds less than 0.3 dB on any source.
+   windows 10 to 16 ns after it (16 to 26 ns for the bias lines) and records the deviation of
+   the varactor gate common mode from the level that it takes at DC. The slope of frequency
+   against that deviation is fitted on a 45 ns step of VVAR in each direction, which moves the
+   gates by up to 1.2 mV, and every other step is taken back to zero deviation with it. A slope
+   fitted on all steps at once was tilted by the short windows that had not settled. On the
+   circuit before the bias line filters, at ff, 85 C, a 20 uA nfet step read -98 kHz this way
+   from windows 5 to 30 ns after the step, against -97 kHz extrapolated from a 150 ns hold. The
+   static value leaves out the part of the varactor gate path that still passes at 1 MHz (about
+   a third, in quadrature), which adds less than 0.3 dB on any source.
 
 Filters shorted in the phase noise runs
    The VTAIL and VBP filters of the bias cell hold their port for microseconds, so a series

@@ -229,23 +229,25 @@ def cycle_mean(time, values, start, stop):
     return float(np.trapezoid(inner, inner_time) / (stop - start))
 
 
-def settled_shifts(shifts, deviations, segments, groups):
+def settled_shifts(shifts, deviations, segments, groups, calibration=None):
     """Return the frequency shift of each segment with its slow node back at its DC level.
 
     Each window w of a held perturbation gives a frequency shift and the
     deviation x of a slow node from the level that it takes at DC (the
     common mode of the varactor gates, which their coupling capacitors
-    hold away from it for tens of nanoseconds). The shifts are fitted as
+    hold away from it for tens of nanoseconds). The shifts follow
 
         shift_w = c_s + S_g x_w
 
     with one settled shift c_s for each segment s and one slope S_g for
-    each group g of segments that move the slow node in the same way. A
-    segment of one window only sets its own c_s, so the slopes come from
-    the segments with several windows. Return the settled shifts and
-    their standard errors as dictionaries keyed by segment, the slopes by
-    group and the rms residual of the fit (Hz). Raise ValueError when the
-    fit is underdetermined or an input is not finite.
+    each group g of segments that move the slow node in the same way. The
+    slopes are fitted on the segments named in ``calibration`` (every
+    segment when it is None), which should be long enough to settle and
+    move the slow node a good deal. Every other segment then takes c_s as
+    the mean of shift_w - S_g x_w over its windows. Return the settled
+    shifts and their standard errors as dictionaries keyed by segment, the
+    slopes by group and the rms residual of the fit (Hz). Raise ValueError
+    when the fit is underdetermined or an input is not finite.
     """
     shifts = np.asarray(shifts, dtype=float)
     deviations = np.asarray(deviations, dtype=float)
@@ -258,19 +260,24 @@ def settled_shifts(shifts, deviations, segments, groups):
     for segment in set(segments):
         if len({group for name, group in zip(segments, groups) if name == segment}) != 1:
             raise ValueError(f"segment {segment!r} lies in more than one group")
-
-    # Build one column per segment and one slope per group
-    names = list(dict.fromkeys(segments))
+    fitted = np.array([calibration is None or segment in calibration for segment in segments])
     kinds = list(dict.fromkeys(groups))
-    design = np.zeros((len(shifts), len(names) + len(kinds)))
-    for row, (segment, group) in enumerate(zip(segments, groups)):
-        design[row, names.index(segment)] = 1.0
-        design[row, len(names) + kinds.index(group)] = deviations[row]
+    missing = set(kinds) - {group for group, chosen in zip(groups, fitted) if chosen}
+    if missing:
+        raise ValueError(f"no calibration segment in group {sorted(missing)[0]!r}")
+
+    # Fit one column per calibration segment and one slope per group
+    names = list(dict.fromkeys(segment for segment, chosen in zip(segments, fitted) if chosen))
+    rows = np.nonzero(fitted)[0]
+    design = np.zeros((len(rows), len(names) + len(kinds)))
+    for line, row in enumerate(rows):
+        design[line, names.index(segments[row])] = 1.0
+        design[line, len(names) + kinds.index(groups[row])] = deviations[row]
     if np.linalg.matrix_rank(design) < design.shape[1]:
         raise ValueError("the windows do not determine every segment and slope; hold some segments longer")
-    solution, _, _, _ = np.linalg.lstsq(design, shifts, rcond=None)
-    residual = shifts - design @ solution
-    freedom = len(shifts) - design.shape[1]
+    solution, _, _, _ = np.linalg.lstsq(design, shifts[rows], rcond=None)
+    residual = shifts[rows] - design @ solution
+    freedom = len(rows) - design.shape[1]
     if freedom < 1:
         raise ValueError("no window is left to estimate the error of the fit")
     variance = residual @ residual / freedom
@@ -278,6 +285,18 @@ def settled_shifts(shifts, deviations, segments, groups):
     settled = {name: float(solution[index]) for index, name in enumerate(names)}
     errors = {name: float(np.sqrt(covariance[index, index])) for index, name in enumerate(names)}
     slopes = {kind: float(solution[len(names) + index]) for index, kind in enumerate(kinds)}
+    slope_errors = {kind: float(np.sqrt(covariance[len(names) + index, len(names) + index]))
+                    for index, kind in enumerate(kinds)}
+
+    # Take the rest back to the slow node's DC level with the fitted slopes
+    for name in dict.fromkeys(segment for segment, chosen in zip(segments, fitted) if not chosen):
+        chosen = [row for row, segment in enumerate(segments) if segment == name]
+        kind = groups[chosen[0]]
+        corrected = shifts[chosen] - slopes[kind] * deviations[chosen]
+        spread = corrected.var(ddof=1) if len(chosen) > 1 else 0.0
+        settled[name] = float(corrected.mean())
+        errors[name] = float(np.sqrt(max(spread, variance) / len(chosen)
+                                     + (deviations[chosen].mean() * slope_errors[kind]) ** 2))
     return settled, errors, slopes, float(np.sqrt(variance))
 
 

@@ -343,6 +343,28 @@ def test_settled_shifts_in_reverse_order():
     assert slope == pytest.approx(slopes, rel=1e-9)
 
 
+def test_settled_shifts_with_calibration_segments():
+    # Short windows that have not settled must not move the slope fitted on the long ones
+    rows, settled, slopes = slow_mode_windows()
+    unsettled = {"short+": (12e3, -12e3), "short-": (-25e3, 25e3)}
+    shifts, deviations, segments, groups = (list(column) for column in zip(*rows))
+    for row, segment in enumerate(segments):
+        if segment in unsettled:
+            shifts[row] += unsettled[segment][segments[:row].count(segment)]
+    long_segments = {"long+", "long-", "line+", "line-"}
+    found, errors, slope, _ = settled_shifts(shifts, deviations, segments, groups, calibration=long_segments)
+    assert slope == pytest.approx(slopes, rel=1e-9)
+    assert found == pytest.approx(settled, abs=1e-3)
+    assert errors["short+"] == pytest.approx(12e3, rel=1e-6)
+    assert errors["short-"] == pytest.approx(25e3, rel=1e-6)
+
+    # Fitted on every segment, the same windows tilt the slope
+    tilted = settled_shifts(shifts, deviations, segments, groups)[2]
+    assert abs(tilted["core"] / slopes["core"] - 1) > 0.1
+    with pytest.raises(ValueError, match="no calibration segment"):
+        settled_shifts(shifts, deviations, segments, groups, calibration={"long+", "long-"})
+
+
 def test_settled_shifts_input_checks():
     rows, _, _ = slow_mode_windows()
     shifts, deviations, segments, groups = zip(*rows)
