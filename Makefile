@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling clean
+.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling crossings mismatch clean
 
 all: netlist cosim venv
 
@@ -55,6 +55,17 @@ wake-tt: all
 kick-scaling: all
 	@mkdir -p runs
 	$(PYTHON) benches/kick_scaling.py runs/kick_scaling.txt
+
+# Records outside CI, on CORES cores (all of them unless given)
+CORES ?= $(shell nproc)
+
+# Block benches at the crossings of the supply, temperature and process ranges
+crossings: all
+	bash benches/records.sh crossings runs/crossings.txt $(CORES)
+
+# Quadrature over 64 seeds at tt and 16 at the slow and fast corners, wake over 8 at ss_hot
+mismatch: all
+	bash benches/records.sh mismatch runs/mismatch.txt $(CORES)
 
 clean:
 	rm -rf build

@@ -1,0 +1,59 @@
+#!/usr/bin/env bash
+# Recorded runs outside CI
+# Usage: benches/records.sh crossings|mismatch RECORD [CORES]
+set -uo pipefail
+
+kind=$1
+record=$2
+cores=${3:-$(nproc)}
+config=signoff/offline/$kind.toml
+status=0
+
+# Run one signoff sim and keep all it prints
+run() {
+  local out=$1
+  shift
+  echo
+  echo "## signoff sim $config $* --out $out"
+  signoff sim "$config" "$@" -j "$cores" --out "$out" 2>&1
+  local code=$?
+  [ -s "$out/spec/table.md" ] && cat "$out/spec/table.md"
+  # Every run's figure, one line a corner, point and sample
+  [ -s "$out/spec/values.csv" ] && { echo; echo "values.csv:"; cat "$out/spec/values.csv"; }
+  echo "exit status $code"
+  [ "$code" -eq 0 ] || status=1
+}
+
+# Name the run that makes the record
+mkdir -p "$(dirname "$record")"
+{
+  echo "# $kind runs of ticquad, commit $(git describe --always --dirty), $(date -u '+%Y-%m-%d %H:%M UTC'), by make $kind"
+  echo "# On the schematic unless a line says extracted. Every figure and row line is signoff's own output."
+
+  case $kind in
+  crossings)
+    corners=ss_cold_rclow,ff_hot_lowv_rchigh,ff_cold_highv,ss_hot_highv,sf_typ,fs_typ,ff_hot_vdda_high,ff_hot_vddd_high
+
+    # Block benches at every crossing: bias cell, power-down, interface and detector
+    run build/signoff/crossings/blocks bias sleep noiref damped clock_gate det_offset --corner "$corners" --samples 0
+
+    # Core and buffers at the top of the band, where the swing row is judged
+    run build/signoff/crossings/quad quad --corner "$corners" --samples 0 --at vtune=-1
+
+    # Whole macro once, at the crossing with the least bias and swing margin
+    run build/signoff/crossings/wake wake --corner ss_cold_rclow
+    ;;
+  mismatch)
+    run build/signoff/mismatch/quad_tt quad --corner tt --samples 64 --at vtune=0,1.8
+    run build/signoff/mismatch/quad_ends quad --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
+    run build/signoff/mismatch/wake wake --corner ss_hot --samples 8
+    ;;
+  *)
+    echo "records: unknown kind $kind" >&2
+    exit 2
+    ;;
+  esac
+  exit "$status"
+} | tee "$record"
+
+exit "${PIPESTATUS[0]}"
