@@ -27,6 +27,7 @@ build:
 	mkdir -p build
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # Python environment of the tests, posts and command benches
 venv: $(VENV)/installed

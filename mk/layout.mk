@@ -1,0 +1,31 @@
+# Layout of the QVCO core
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_GDS := build/layout/qvco_core.gds
+
+.PHONY: layout
+
+all: layout
+
+layout: $(CORE_GDS)
+
+# Draw the core from the kit's device generators, Magic in batch
+# The script writes the GDS last, so a script error leaves no GDS behind.
+$(CORE_GDS): layout/qvco_core.tcl mk/layout.mk
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qvco_core.tcl </dev/null
+	@test -s $@ || { echo "layout: no $@" >&2; exit 1; }
+
+# LVS netlist of the core, in the kit symbols' LVS form (the varactor's
+# 140 units are written as m = 140 rather than as its model's VM)
+CORE_LVS := build/lvs/qvco_core.spice
+
+layout: $(CORE_LVS)
+
+$(CORE_LVS): xschem/qvco_core.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+	  -o $(@D) -N qvco_core.spice $<
+	@test -s $@
