@@ -54,11 +54,13 @@ proc ring {x1 y1 x2 y2} {
     sky130::subconn_guard_draw
 }
 
-# Port label on metal
+# Port label on metal, numbered in the schematic's port order
+set ports {VDDA VSSA VTAIL VBP VVAR VTUNE BANK0 BANK1 BANK2 IP IN QP QN}
 proc pin {name layer x1 y1 x2 y2} {
+    global ports
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
-    port make
+    port make [expr {[lsearch $ports $name] + 1}]
 }
 
 # Tank buses on metal 5 and bias lines on metal 2 under them

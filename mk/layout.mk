@@ -2,12 +2,16 @@
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_GDS := build/layout/qvco_core.gds
+CORE_PEX := build/layout/qvco_core.pex.spice
 
-.PHONY: layout
+PYTHON_EXE ?= python3
+CORE_PLOT := doc/qvco_core_layout.png
+
+.PHONY: layout layout-plot
 
 all: layout
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CORE_PEX)
 
 # Draw the core from the kit's device generators, Magic in batch
 # The script writes the GDS last, so a script error leaves no GDS behind.
@@ -29,3 +33,13 @@ $(CORE_LVS): xschem/qvco_core.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
 	  -o $(@D) -N qvco_core.spice $<
 	@test -s $@
+
+# Extracted netlist with wiring capacitance, the one the core's bench simulates
+$(CORE_PEX): $(CORE_GDS) layout/extract.tcl
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null
+	@test -s $@ || { echo "layout: no $@" >&2; exit 1; }
+
+# Layout plot for the documents, committed; needs Python with the klayout module
+layout-plot: $(CORE_GDS)
+	$(PYTHON_EXE) doc/plot_layout.py $(CORE_GDS) $(CORE_PLOT) --width 1400
