@@ -181,3 +181,49 @@ Comparator kickback
    Each evaluation kicks about 70 mV of common-mode charge onto RECT and THR, which moves the
    trip seen at DET by up to 3% of 0.35 Vpp from the static RECT = THR point. The last RECT
    section and the THR filter have equal capacitors so that the rest of the kick is common mode.
+
+Layout
+------
+
+The core is drawn by one Magic script from the kit's device generators, with the Q core a
+mirror image of the I core. A plot of the drawn core is made by ``make layout-plot``.
+
+.. image:: qvco_core_layout.png
+
+Varactor well enclosure
+   The generator's varactor units enclose their poly heads with only 0.015 um of n-well, and
+   Magic's full rules ask for 0.15 um (varac.5), 1120 errors over the four arrays. Each
+   column of seven units now shares one longer well, and the substrate ring around each array
+   is drawn from the kit's guard-ring procedure 0.65 um outside the wells instead of by the
+   generator, whose own ring left no room for the larger wells.
+
+Dummy fingers left in LVS
+   Dummy fingers whose gates sat on the gate bar of their array were compared as extra devices
+   (19 nfets in the layout against 11 in the schematic). Each dummy gate is now tied to its
+   outer stripe, so gate, source and drain share one net and the dummy is dropped.
+
+Varactor units in LVS
+   The schematic writes each varactor as one instance with VM = 140, which netgen compares as
+   one unit of 5 um against 140 drawn units. LVS reads a second netlist of the core, written
+   in the kit symbols' LVS form, where the varactor is one instance with m = 140. The
+   simulation netlist is unchanged.
+
+Run time of the extracted core
+   With its 560 varactor units as separate instances, the extracted core had not reached 3 ns
+   of its bench after 17 minutes at tt, because every unit carries the model's nonlinear
+   charge and resistance. The extraction now writes identical parallel devices as one instance
+   with m = count. For the varactor this gives exactly the admittance of 140 instances at
+   2.44 GHz, and the bench takes 57 to 72 s a corner.
+
+Magic's device merge
+   Merging the fingers with Magic's own ``ext2spice merge`` passed LVS but moved the oscillation
+   to 2.13 GHz with 0.17 V swing and a lead of 131 degrees at tt, against 2.29 GHz, 0.50 V and
+   92 degrees with the fingers apart. Its merged instances carry zero junction area on some
+   and the summed area of many fingers on others, and the cause was not traced further. Only
+   devices that are identical line for line are merged now.
+
+Via enclosure on gate bars
+   A via on a 0.23 um gate bar had metal beyond it on one side only, which KLayout's rules
+   reject (via.5a, m2.5) because they ask for 0.085 um on two adjacent edges. The bars run 0.1 um
+   beyond every via, and the metal is widened away from the diffusion where a via sits above
+   the fingers.

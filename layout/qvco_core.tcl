@@ -44,7 +44,7 @@ proc stack {x y w h from to} {
     }
 }
 
-# Substrate guard ring from the kit, on the edges of a box
+# Draw the kit's substrate guard ring on the edges of a box
 proc ring {x1 y1 x2 y2} {
     global side
     set xa [expr {$side * $x1}]
@@ -54,7 +54,7 @@ proc ring {x1 y1 x2 y2} {
     sky130::subconn_guard_draw
 }
 
-# Port label on metal, numbered in the schematic's port order
+# Label a port on metal, numbered in the schematic's port order
 set ports {VDDA VSSA VTAIL VBP VVAR VTUNE BANK0 BANK1 BANK2 IP IN QP QN}
 proc pin {name layer x1 y1 x2 y2} {
     global ports
@@ -63,7 +63,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make [expr {[lsearch $ports $name] + 1}]
 }
 
-# Tank buses on metal 5 and bias lines on metal 2 under them
+# Set the tank buses on metal 5 and the bias lines on metal 2 under them
 set bus {IP 9.8 IN 4.9 QN -4.9 QP -9.8}
 set line {VTUNE 2.0 VVAR 3.2 BANK2 4.4 bb2 5.6 VBP 6.8 BANK0 -2.0 bb0 -3.2 BANK1 -4.4 bb1 -5.6}
 set band 12.5
@@ -91,19 +91,20 @@ proc tap_line {x y0 net layer} {
     }
 }
 
-# MIM capacitor: origin (x, y), plate W along x and L along y
+# Place a MIM capacitor at its origin, plate W along x and L along y
 proc mim {w l x y} {
     device cap_mim_m3_1 $x $y w $w l $l
 }
 
-# Stub from a top plate, offset so that stubs from above and below never meet
-proc plate_stub {w l x y net} {
+# Run a stub from a top plate, offset so that stubs from above and below
+# never meet
+proc plate_stub {l x y net} {
     set offset [expr {$y > 0 ? -3.0 : 3.0}]
     set y0 [expr {$y > 0 ? $y - $l / 2.0 + 1.0 : $y + $l / 2.0 - 1.0}]
     stub [expr {$x - 0.73 + $offset}] $y0 $net
 }
 
-# Stub from a bottom-plate strip
+# Run a stub from a bottom-plate strip
 proc strip_stub {w l x y net} {
     set xs [expr {$x + $w / 2.0 + 0.67}]
     set dir [expr {$y > 0 ? 1 : -1}]
@@ -112,7 +113,7 @@ proc strip_stub {w l x y net} {
     stub $xs [expr {$dir * 14.2}] $net
 }
 
-# Finger array helpers: stripe i of an array of nf fingers at x0, pitch p
+# Find stripe i of an array of nf fingers centred on x0 at pitch p
 proc stripe {x0 nf p i} {
     return [expr {$x0 + ($i - $nf / 2.0) * $p}]
 }
@@ -129,8 +130,8 @@ proc strap {x0 nf p stripes y1 y2} {
     }
 }
 
-# Source and drain stripes of an array with one dummy finger at each end:
-# the outer stripes take the source net, so the dummies are shorted
+# List the source and drain stripes of an array with one dummy finger at
+# each end; the outer stripes take the source net
 proc sources {nf} {
     set list {0}
     for {set i 1} {$i < $nf} {incr i 2} {lappend list $i}
@@ -143,9 +144,10 @@ proc drains {nf} {
     return $list
 }
 
-# Gate bars over the active fingers of an array with alternate poly contacts,
-# joined by metal 2 at one end; returns the joiner's x. The dummy fingers'
-# gates are tied to their outer stripes, so each dummy is shorted.
+# Draw gate bars over the active fingers of an array with alternate poly
+# contacts, joined by metal 2 at one end, and return the joiner's x. The
+# dummy gates are tied to their outer stripes, so each dummy is shorted and
+# drops out of LVS.
 proc gates {x0 nf p w yc gap end} {
     set finger {apply {{x0 nf p j} {expr {$x0 + ($j + 0.5 - $nf / 2.0) * $p}}}}
     set s0 [stripe $x0 $nf $p 0]
@@ -154,7 +156,8 @@ proc gates {x0 nf p w yc gap end} {
     set yb [expr {$yc - $w / 2.0 - $gap}]
     set yt [expr {$yc + $w / 2.0 + $gap}]
 
-    # Lower row: even fingers 2 to nf - 2; upper row: odd fingers 1 to nf - 3
+    # Bar the lower row (even fingers 2 to nf - 2) and the upper row (odd
+    # fingers 1 to nf - 3)
     foreach {first last y1 y2} [list 2 [expr {$nf - 2}] [expr {$yb - 0.23}] $yb \
             1 [expr {$nf - 3}] $yt [expr {$yt + 0.23}]] {
         set xa [expr {[{*}$finger $x0 $nf $p $first] - 0.145}]
@@ -175,13 +178,13 @@ proc gates {x0 nf p w yc gap end} {
     }
     rect m2 [expr {$xj - 0.25}] [expr {$yb - 0.63}] [expr {$xj + 0.25}] [expr {$yt + 0.63}]
 
-    # Dummy gates to their outer stripes
+    # Tie the dummy gates to their outer stripes
     rect m1 [expr {$s0 - 0.115}] [expr {$yb - 0.23}] [expr {$s0 + 0.2}] [expr {$yb + $gap + 0.1}]
     rect m1 [expr {$sn - 0.2}] [expr {$yt - $gap - 0.1}] [expr {$sn + 0.115}] [expr {$yt + 0.23}]
     return $xj
 }
 
-# One bank bit: a MIM pair across the tank around an nfet switch, with
+# Draw one bank bit: a MIM pair across the tank around an nfet switch, with
 # bias resistors to the switch ends
 proc bit {k x0 w l nf dir own_p own_n} {
     set xa [expr {$x0 + $w / 2.0 + 0.93}]
@@ -197,10 +200,10 @@ proc bit {k x0 w l nf dir own_p own_n} {
     mim $w $l $xb $yc
     device nfet_01v8 $xm $ym w 5 l 0.15 nf $nf guard 1
     device res_high_po_0p35 $xm $yr l 20 nx 2 guard 1
-    plate_stub $w $l $xa $yc $own_p
+    plate_stub $l $xa $yc $own_p
     strip_stub $w $l $xb $yc $own_n
 
-    # Switch ends: x near the band, y away from it
+    # Strap the switch ends, x near the band and y away from it
     set s0 [stripe $xm $nf 0.48 0]
     set sn [stripe $xm $nf 0.48 $nf]
     strap $xm $nf 0.48 [sources $nf] [expr {$dir * 16.5}] [expr {$dir * 18.0}]
@@ -211,12 +214,12 @@ proc bit {k x0 w l nf dir own_p own_n} {
     stack [expr {$x1 - 2.0}] [expr {$dir * 19.75}] 0.8 1.3 m2 m4
     rect m4 [expr {$x1 - 2.4}] [expr {$dir * 19.1}] [expr {$x1 + 1.0}] [expr {$dir * 20.4}]
 
-    # Switch gate to its BANK line
+    # Take the switch gate to its BANK line
     set xj [gates $xm $nf 0.48 5 $ym 0.16 -1]
     stack $xj [expr {$dir * 15.7}] 0.6 0.6 m2 m3
     tap_line $xj [expr {$dir * 15.7}] BANK$k m3
 
-    # Bias resistors: x end, y end, and the common end to bb
+    # Join the bias resistors to x, y and the bb line
     stack [expr {$xm - 0.415}] [expr {$dir * 24.5}] 0.6 0.6 m1 m3
     rect m3 [expr {$xm - 0.715}] [expr {$dir * 24.5}] [expr {$xm - 0.115}] [expr {$dir * 17.0}]
     stack [expr {$xm + 0.415}] [expr {$dir * 24.5}] 0.26 0.6 m1 m2
@@ -226,9 +229,9 @@ proc bit {k x0 w l nf dir own_p own_n} {
     tap_line [expr {$xm + 2.1}] [expr {$dir * 46.8}] bb$k m4
 }
 
-# One core
+# Draw one core
 proc core {s} {
-    global side bus edge
+    global side bus
     set side $s
     if {$s < 0} {
         lassign {IP IN QP QN} own_p own_n cross_p cross_n
@@ -236,15 +239,15 @@ proc core {s} {
         lassign {QP QN IN IP} own_p own_n cross_p cross_n
     }
 
-    # Own tank buses, reaching across the axis to the other core's coupling taps
+    # Run the own tank buses across the axis to the other core's coupling taps
     foreach net [list $own_p $own_n] {
         set y [dict get $bus $net]
         rect m5 -21.0 [expr {$y - 1.5}] 261.0 [expr {$y + 1.5}]
         pin $net m5 258.0 [expr {$y - 1.5}] 261.0 [expr {$y + 1.5}]
     }
 
-    # Coupling capacitors and the Colpitts dividers, with their source nodes
-    # joined plate to plate on metal 3
+    # Place the coupling capacitors and the Colpitts dividers, and join their
+    # source nodes plate to plate on metal 3
     foreach {dir cross own} [list 1 $cross_p $own_p -1 $cross_n $own_n] {
         set y1 [expr {$dir * 25.2}]
         set y2 [expr {$dir * 26.2}]
@@ -252,14 +255,14 @@ proc core {s} {
         mim 20 20 16.93 $y1
         mim 22 22 42.93 $y2
         mim 22 22 42.93 $y3
-        plate_stub 20 20 16.93 $y1 $cross
-        plate_stub 22 22 42.93 $y2 $own
+        plate_stub 20 16.93 $y1 $cross
+        plate_stub 22 42.93 $y2 $own
         rect m3 27.8 [expr {$dir * 15.0}] 31.1 [expr {$dir * 35.4}]
         rect m3 28.0 [expr {$dir * 34.0}] 29.0 [expr {$dir > 0 ? 76.0 : -56.0}]
         rect m4 28.2 [expr {$dir * 50.0}] 32.0 [expr {$dir * 54.0}]
         stack 28.6 [expr {$dir * 52.0}] 0.8 0.8 m3 m4
 
-        # Outer divider plate to the supply rail
+        # Take the outer divider plate to the supply rail
         set rail [expr {$dir > 0 ? 94.0 : -72.0}]
         rect m4 54.36 [expr {$dir * 63.2}] 54.84 [expr {$dir * 64.2}]
         rect m4 54.0 [expr {$dir * 64.0}] 56.4 [expr {$rail + $dir}]
@@ -267,10 +270,10 @@ proc core {s} {
     }
     mim 22 22 95.43 26.2
     mim 22 22 95.43 -26.2
-    plate_stub 22 22 95.43 26.2 $own_n
-    plate_stub 22 22 95.43 -26.2 $own_p
+    plate_stub 22 95.43 26.2 $own_n
+    plate_stub 22 95.43 -26.2 $own_p
 
-    # pfet: drain to the tank, source to the divider, gate to its drive capacitor
+    # Wire the pfet: drain to the tank, source to the divider, gate to its drive
     set sf [sources 22]
     set df [drains 22]
     device pfet_01v8 69 21.1 w 10 l 0.15 nf 22 guard 1 viagt 100
@@ -285,13 +288,13 @@ proc core {s} {
     stack $xj 21.1 0.5 1.0 m2 m3
     rect m3 [expr {$xj - 0.25}] 20.6 84.0 21.6
 
-    # pfet well to VDDA
+    # Tie the pfet well to VDDA
     rect m1 63.1 26.9 63.7 27.9
     stack 63.4 27.6 0.6 0.6 m1 m3
     rect m3 63.1 27.3 63.7 94.5
     stack 63.4 94.0 1.4 1.4 m3 m5
 
-    # pfet gate bias resistor from VBP
+    # Bias the pfet gate from VBP
     device res_high_po_0p35 69 31.8 l 1.5 guard 1
     stack 69 29.6 0.26 0.6 m1 m2
     rect m2 69 29.3 $xj 29.9
@@ -299,7 +302,7 @@ proc core {s} {
     rect m2 56.2 33.7 69 34.3
     rect m2 56.2 6.55 56.8 34.3
 
-    # nfet: drain to the tank, source to the divider and source resistors
+    # Wire the nfet: drain to the tank, source to the divider and resistors
     device nfet_01v8 69 -18.5 w 5 l 0.15 nf 22 guard 1 viagt 100
     strap 69 22 0.48 $df -17.9 -16.4
     strap 69 22 0.48 $sf -20.6 -19.1
@@ -312,12 +315,12 @@ proc core {s} {
     stack $xj -18.5 0.5 1.0 m2 m3
     rect m3 [expr {$xj - 0.25}] -19.0 84.0 -18.0
 
-    # nfet substrate ring to the shield
+    # Tie the nfet substrate ring to the shield
     rect m1 63.3 -15.3 63.9 0.3
     rect m1 60.0 -0.3 63.9 0.3
     stack 60.0 0.0 1.4 1.4 m1 m5
 
-    # Source resistors, three in parallel to VSSA
+    # Place the source resistors, three in parallel to VSSA
     device res_high_po_5p73 69 -26.5 l 1 nx 3 guard 1
     rect m1 59.945 -26.0 78.055 -24.0
     stack 69 -24.5 0.8 0.8 m1 m3
@@ -327,7 +330,7 @@ proc core {s} {
     rect m2 68.7 -72.0 69.3 -27.5
     stack 69 -72.0 1.4 1.4 m2 m5
 
-    # nfet gate divider: RD1 from the drain, RD2 to VSSA
+    # Divide the nfet gate bias, RD1 from the drain and RD2 to VSSA
     device res_high_po_0p35 62 -35.5 l 4 guard 1
     device res_high_po_0p35 76 -41.9 l 16 guard 1
     stack 62 -32.5 0.6 0.9 m1 m4
@@ -341,21 +344,22 @@ proc core {s} {
     stack 76 -51.0 0.26 0.6 m1 m2
     rect m2 68.7 -51.3 76.0 -50.7
 
-    # Varactor coupling capacitors, each a 2 x 2 block over its varactor array
+    # Place the varactor coupling capacitors, each a 2 x 2 block over its
+    # varactor array
     foreach {dir net} [list 1 $own_p -1 $own_n] {
         foreach x {124.43 151.43} {
             foreach y {27.7 53.7} {
                 mim 25 25 $x [expr {$dir * $y}]
             }
-            plate_stub 25 25 $x [expr {$dir * 27.7}] $net
+            plate_stub 25 $x [expr {$dir * 27.7}] $net
             rect m4 [expr {$x - 12}] [expr {$dir * 39.9}] [expr {$x + 9}] [expr {$dir * 41.5}]
         }
         rect m3 111.0 [expr {$dir * 15.0}] 167.0 [expr {$dir * 66.4}]
 
-        # 140 units of 5 x 0.18 in 20 columns and 7 rows
+        # Place 140 units of 5 x 0.18 in 20 columns and 7 rows.
         # The generator's unit wells enclose the poly heads by too little
         # (varac.5), so each column of units shares one larger well, and the
-        # substrate ring is drawn wider than the generator's own
+        # substrate ring is drawn wider than the generator's own.
         device cap_var_lvt 137.93 [expr {$dir * 40.7}] w 5 l 0.18 nf 20 m 7 guard 0
         for {set j 0} {$j < 20} {incr j} {
             set x [expr {137.93 + ($j - 9.5) * 2.78}]
@@ -382,11 +386,11 @@ proc core {s} {
             stack 166.5 [expr {$dir * 40.7 + ($y - 0.5) * 40}] 0.6 1.0 m1 m3
         }
 
-        # Varactor ring to the shield
+        # Tie the varactor ring to the shield
         rect m1 139.6 [expr {$dir * 15.3}] 140.4 0.0
         stack 140.0 0.0 1.4 1.4 m1 m5
 
-        # Varactor gate bias from VVAR
+        # Bias the varactor gates from VVAR
         set yr [expr {$dir * 19.86}]
         device res_high_po_0p35 169.5 $yr l 4 guard 1
         rect m1 166.5 [expr {$yr + $dir * 2.6}] 169.625 [expr {$yr + $dir * 3.6}]
@@ -397,12 +401,12 @@ proc core {s} {
     rect m3 169.2 -17.0 169.8 17.0
     stack 169.5 3.2 0.6 0.5 m2 m3
 
-    # Fixed tank capacitor
+    # Place the fixed tank capacitor
     mim 14.4 14.4 180.13 22.4
-    plate_stub 14.4 14.4 180.13 22.4 $own_p
+    plate_stub 14.4 180.13 22.4 $own_p
     strip_stub 14.4 14.4 180.13 22.4 $own_n
 
-    # Bank: bit 2 above the band, bits 0 and 1 below
+    # Place the bank, bit 2 above the band and bits 0 and 1 below
     bit 2 191.0 20 20 34 1 $own_p $own_n
     bit 0 172.0 10 10 10 -1 $own_p $own_n
     bit 1 210.5 10 20 18 -1 $own_p $own_n
@@ -414,8 +418,8 @@ core -1
 core 1
 set side 1
 
-# Tail pair: the I and Q drains alternate along one finger array, with a
-# shorted dummy finger at each end
+# Draw the tail pair: the I and Q drains alternate along one finger array,
+# with a shorted dummy finger at each end
 device pfet_01v8 0 78.1 w 20 l 0.5 nf 82 guard 1 viagt 100
 set idrains {}
 set qdrains {}
@@ -431,7 +435,7 @@ pin VTAIL m1 -31.435 88.305 31.435 88.535
 rect m1 -32.505 88.0 -32.1 88.535
 rect m1 32.1 88.0 32.505 88.535
 
-# Tail sources and well to VDDA
+# Tie the tail sources and well to VDDA
 rect m2 -34.4 79.0 34.4 87.5
 foreach x {-33.8 33.8} {
     stack $x 83.25 0.8 1.0 m2 m3
@@ -443,14 +447,15 @@ foreach x {-20.0 0.0 20.0} {
     stack $x 94.0 1.4 1.4 m1 m5
 }
 
-# Bank drivers on VVAR, one inverter a bit, between the coupling capacitors
+# Place the bank drivers on VVAR, one inverter a bit, between the coupling
+# capacitors
 set lines {0 -2.3 -1.6 1 -0.9 -0.2 2 0.5 1.2}
 foreach {k xg xb} $lines {
     set y [expr {17.0 + 5.6 * $k}]
     device nfet_01v8 -2.0 $y w 1 l 0.15 nf 1 guard 1 viagl 100
     device pfet_01v8 2.0 $y w 2 l 0.15 nf 1 guard 1 viagr 100
 
-    # Gate and drain to the BANK and bb lines
+    # Take the gate and drain to the BANK and bb lines
     rect m1 -2.145 [expr {$y + 0.66}] -1.855 [expr {$y + 1.435}]
     rect m1 -2.145 [expr {$y + 1.205}] 2.145 [expr {$y + 1.435}]
     rect m1 -1.895 [expr {$y - 0.15}] 1.895 [expr {$y + 0.15}]
@@ -461,7 +466,8 @@ foreach {k xg xb} $lines {
     stack $xg [dict get $line BANK$k] 0.3 0.3 m2 m3
     stack $xb [dict get $line bb$k] 0.3 0.3 m2 m3
 
-    # nfet source and ring to VSSA, pfet source to VVAR, pfet well to VDDA
+    # Tie the nfet source and ring to VSSA, the pfet source to VVAR and the
+    # pfet well to VDDA
     rect m1 -4.2 [expr {$y - 0.3}] -2.105 [expr {$y + 0.3}]
 
     # Widen the unused pads to the minimum metal 1 area
@@ -481,7 +487,7 @@ stack 2.5 3.2 0.3 0.5 m2 m3
 stack 4.2 83.25 0.5 1.0 m2 m3
 rect m3 3.95 17.0 4.45 83.5
 
-# Bias lines, the VSSA shield and the supply rails
+# Draw the bias lines, the VSSA shield and the supply rails
 foreach {net y} $line {
     rect m2 -$edge [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
     if {![string match bb* $net]} {
