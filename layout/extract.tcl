@@ -18,6 +18,10 @@ ext2spice -o qvco_core.ext.spice
 # for 140 instances, and ngspice spends minutes a nanosecond on the 560
 # varactor units one by one. Magic's own merge sums junction areas across
 # fingers of either orientation, and changed the oscillation, so it is not used.
+# MOS fingers also get mult = count, which the kit's models take as the unit
+# count of their mismatch, as the schematic symbols write it. The varactor's
+# unit count for mismatch is its vm, which the sign-off match of an
+# extraction does not accept, so its 140 units share one mismatch draw here.
 set file [open qvco_core.ext.spice]
 set lines [split [read $file] "\n"]
 close $file
@@ -29,7 +33,11 @@ foreach line $lines {
     } elseif {[string match ".ends*" $line]} {
         set n 0
         dict for {device count} $groups {
-            lappend kept "XM[incr n] $device m=$count"
+            if {[string match "*fet_01v8*" $device]} {
+                lappend kept "XM[incr n] $device mult=$count m=$count"
+            } else {
+                lappend kept "XM[incr n] $device m=$count"
+            }
         }
         lappend kept $line
     } else {
