@@ -34,6 +34,17 @@ Frequency drift on the second wake-up
    now 3 x 2.1 kohm with a 30 um hvt switch, a 1.4 kohm source that draws 0.3 mA more, and the
    second wake-up settles within 0.5% 119 ns after EN at tt.
 
+Bank switch voltages
+   An off bank bit held its switch gate at 0 V while the bias resistors pulled both switch ends
+   to VDDA, so the tank swing added through the bank capacitors and the gate-drain voltage
+   reached 2.11 to 2.15 V in steady oscillation and 2.34 to 2.44 V just after EN (tt code 3,
+   ff_hot code 5). The bank inverters now run from VVAR, so an off switch's ends sit at VVAR.
+   The wake bench prints the largest gate-source, gate-drain and drain-source voltage of every
+   core device over both wake-ups (core_device_voltage). Its runs on 2026-12-22 give 1.959 V at
+   tt, 1.865 V at ss_cold, 1.903 V at ss_hot and 2.121 V at ff_hot, each on an on switch (bit 1,
+   or bit 2 at ff_hot), whose gate sits at VDDD while its source swings below VSSA with the tank.
+   The on switches still exceed the 1.95 V rating at tt and ff_hot, so this row is open.
+
 Band centred low
    With a fixed tank capacitor of 0.58 pF the typical corner needed code 2 and code 0 did not
    reach 2.40 GHz at VTUNE 0. The fixed capacitor is now 0.41 pF.
@@ -67,13 +78,41 @@ Sequencer output at the operating point
    time 0 even with EN high. Every macro deck releases the bias in the transient and waits for
    the tail before the kick.
 
-Phase noise estimate and the injection window
-   The mean of each sensitivity function (c0) carries the flicker noise of the core nfets,
-   whose corner is near 100 MHz, so it sets the estimate. Measured 2.5 ns after 10 fC
-   injections spaced 4 ns apart, the mean was still mixed with the relaxation of the amplitude
-   and of the I/Q phase difference, and the estimate at ff, 85 C read -113.6 dBc/Hz. With 30 fC
-   spaced 5 ns apart and measured after 3 ns it reads -110.8 dBc/Hz, while tt moved by 0.1 dB.
-   Treat the estimate as good to a few dB.
+Phase noise means from the injection window
+   The mean of each sensitivity function (c0) carries the flicker noise of the core nfets and
+   the low-frequency density of the tank loss, so it sets much of the estimate. Taken from the
+   injections, it moved with the wait after each injection: at ff, 85 C the estimate read
+   -110.8, -106.4, -106.3 and -103.9 dBc/Hz for waits of 3, 4.5, 6 and 9 ns, while the charge
+   (10 to 60 fC) moved it by 0.02 dB. The phase after an injection keeps drifting for tens of
+   nanoseconds, because the amplitude, the I/Q phase difference and the varactor gate bias
+   relax, and no short window captures that drift. The mean is now taken from the static
+   frequency shift of a held DC current at the source (mean = q_max 2 pi df / I), and only
+   the harmonics come from the injections. The bench log prints both means side by side.
+
+Held steps and the varactor gate common mode
+   A held step at a core device moves the tank common mode, and the four varactor gates follow
+   it through their coupling capacitors and relax back to VVAR with a time constant of about 60
+   ns (the 4.9 kohm gate resistors and the VVAR divider against 24 pF). Their common mode moves
+   the frequency by about -260 MHz/V, so a 20 uA step in an nfet read -75 kHz 10 ns after the
+   step and -95 kHz after 150 ns, still drifting. Waiting five time constants for each of 28
+   steps would have cost about 4 us of transient. The bench measures each step over two short
+   windows 10 to 16 ns after it (16 to 26 ns for the bias lines) and records the deviation of
+   the varactor gate common mode from the level that it takes at DC. The slope of frequency
+   against that deviation is fitted on a 45 ns step of VVAR in each direction, which moves the
+   gates by up to 1.2 mV, and every other step is taken back to zero deviation with it. A slope
+   fitted on all steps at once was tilted by the short windows that had not settled. On the
+   circuit before the bias line filters, at ff, 85 C, a 20 uA nfet step read -98 kHz this way
+   from windows 5 to 30 ns after the step, against -97 kHz extrapolated from a 150 ns hold. The
+   static value leaves out the part of the varactor gate path that still passes at 1 MHz (about
+   a third, in quadrature), which adds less than 0.3 dB on any source.
+
+Filters shorted in the phase noise runs
+   The VTAIL and VBP filters of the bias cell hold their port for microseconds, so a series
+   step at the core's port would barely reach the core within a window, and a step at a core
+   device would leave the tail and pfet gate bias displaced. The transient runs of the phase
+   noise bench short each filter with a 0 V source from the filter's input (tail_ref, vbp_ref)
+   to the port, in the unperturbed run too. No DC current flows in a filter, so the DC levels
+   are those of the real circuit, and the line steps are made in that source.
 
 Noise density of the tank inductor
    The densities were first taken through a 1 ohm sense resistor, which is not small against the
@@ -85,6 +124,12 @@ Bank switching during a run
    their 20 kohm bias resistors, so a frequency timed a few nanoseconds later is wrong. The bank
    searches only turn bits off during a run, and the tuning bench covers the codes in three such
    chains.
+
+Device voltages found by their nets
+   The wake bench writes the largest difference between every two core nets, named as in the
+   schematic, and the post reads the core's devices and their nets from the netlist that the run
+   simulated. The extracted core renumbers its devices but keeps the schematic's net names, so
+   the same bench serves both. A device with a net that the bench does not probe fails the run.
 
 Wake-up sequencer
 -----------------
@@ -109,6 +154,22 @@ d_cosim library build
    vlnggen names the library after the first source that ends in .v, so the wrapper keeps that
    suffix; a wrapper named .sv gave no usable library. vlnggen also exits 0 when Verilator or the
    compiler fails, so make removes the old library first and fails if no new one appears.
+
+REFCLK clocked the interface in sleep
+   The REFCLK pin receivers and the comparator clock gate toggled at 40 MHz with EN low and drew
+   0.91 uA at tt and 1.92 uA at ff_hot from VDDD (sleep bench with the ungated receivers,
+   2026-12-22). REFCLK now enters through a clock gate at the pin. Its enable is set through two
+   pfets while REFCLK is low and cleared through two nfets only while the gated clock is low, so
+   an EN edge at any phase neither starts nor cuts a pulse, and in sleep REFCLK reaches only the
+   outer device of each stack, whose partner is off. The sleep bench now gives 0.020 uA at tt and
+   0.974 uA at ff_hot, which is the leakage of about 24 um of off pfet_01v8 in the interface
+   drivers.
+
+Clock gate keeper at the slow cold corner
+   With 1 um set pfets and an L = 1 keeper, the enable stalled near 0.7 V at ss, -40 C, because the
+   keeper nfet held it below its own inverter's trip point, and the first gated pulse was dropped
+   when EN rose less than 4 ns before a REFCLK edge. The set pfets are 2 um and the keeper has
+   L = 4, and the clock_gate bench passes every pulse at 24 EN phases at all four corners.
 
 Bias cell
 ---------
@@ -138,6 +199,30 @@ Clamp charge at release
 Power-down leakage
    A 40 um pfet_01v8 switch on the fast VVAR divider leaked 1.2 uA at ff, 85 C and 1.89 V. The
    divider switches are pfet_01v8_hvt.
+
+Bias line noise
+   The tail mirror and the pfet gate replica take their reference from small nfets (W = 2 um, L
+   = 0.5 um), whose 1/f noise gave 62 to 67 nV/rtHz at VTAIL and about 240 nV/rtHz at VBP at 1
+   MHz with both cores as load (62 and 245 nV/rtHz at tt). Through the tails' 18 to 20 mS and
+   the mirror ratio of 41.7 that is about 3,500 times the tail's own noise. VTAIL and VBP now
+   reach the cores through res_high_po low-pass filters: 600 kohm against the 4.5 pF of tail
+   gates (60 kHz) and 660 kohm against the 2.4 pF of the core pfet gate nodes (100 kHz). At tt
+   the ports then carry 6.0 and 24 nV/rtHz at 1 MHz, and VVAR, which picked up the tail noise
+   through the tank common mode and the varactor coupling capacitors, falls from 27 to 5.4
+   nV/rtHz. A 1.8 pF MIM capacitor on VBP was tried and left out, because it slowed the pfet
+   gate bias and with it the tail (bias_start 53.4 ns at tt with it, 45.6 ns without it, with
+   the filter switches of that trial).
+
+Fast charge into a filtered port
+   While FAST is high, an nfet from the fast copy shorts each filter, so the ports charge as
+   fast as before. Three details matter. The fast copy is pulled to VDDA outside FAST, so a
+   standard-Vt pfet in that switch leaked 134 nA into the 600 kohm port at ff, 85 C; the switch
+   is an nfet only (6 pA). Its gate is FAST itself, not the decoded fast_on, because fast_on
+   falls about 1 ns after the fast sinks start to release, and the fast copy's current then
+   pushed VBP up by 3 mV for microseconds. And the channel charge of the switch, left on a port
+   that no low impedance restores, moved VTAIL by about -1 mV (tail current +0.9% at tt) until
+   the filter let it go; a dummy nfet on each port, gated by fast_off, takes it back (7 um on
+   VTAIL, 3 um on VBP), and the tail current now moves by 0.07% when FAST falls at tt.
 
 Bias testbench load
    The cores start oscillating from the bias step, and 1 ns averages of their supply current
@@ -173,7 +258,7 @@ Common-mode step trips the comparator
    a rectifier follower, a 200 ps step of the tank common mode tripped the comparator with no
    oscillation, because the replica sees the step through the CM-sense resistors about 0.5 ns
    later than the rectifier followers. The replica is now one follower of the rectifier's size at
-   the same current density, RECT has two RC sections and THR one fast section, so RECT lags any
+   the same current density, RECT has two RC sections and THR one section, so RECT lags any
    common-mode movement more than THR does. Capacitors across the CM-sense resistors and a
    replica of twice the size both failed the same case.
 
@@ -181,6 +266,27 @@ Comparator kickback
    Each evaluation kicks about 70 mV of common-mode charge onto RECT and THR, which moves the
    trip seen at DET by up to 3% of 0.35 Vpp from the static RECT = THR point. The last RECT
    section and the THR filter have equal capacitors so that the rest of the kick is common mode.
+
+Zero-swing margin below the comparator offset
+   With no swing, RECT - THR sat 17 to 22 mV below the trip point, and the trip point spread
+   with 24.9 mV sigma over 16 seeds at tt (det_offset bench with the first comparator
+   and a 0.85 V common mode, 2026-12-22). Most of it came from the lvt input pair, whose matching constant is 1.9 times
+   that of the standard pfet, at 2.1 um2 per device, and from the 0.15 um long latch devices.
+   The input pair is now standard pfet_01v8 at 12/0.5, the latch pfets 4/0.3 and the latch
+   nfets 2/0.3, and ROFF is 6 um long, which drops 33 mV at 40 uA. With the tank nodes at rest
+   on 1.1 V, over 16 seeds at tt, the trip needs RECT - THR to rise by 32.0 to 55.0 mV, 39.9 mV
+   on average with 5.66 mV sigma. Without mismatch the margin is 36.4 to 45.9 mV at the four
+   corners. At the smallest final swing, a single-ended tank amplitude of 195 mV at ss_hot,
+   RECT - THR is 57 mV in the wake bench, and det_offset with that swing on a 1.18 V common mode
+   needs RECT - THR to fall by 42.0 mV before DET releases, 7.4 sigma (runs of 2026-12-22).
+
+Kickback through unequal filter resistors
+   The larger input pair kicks more charge onto RECT and THR at each evaluation. RECT saw it
+   through 8.9 kohm and THR through 3.9 kohm, so the two inputs recovered differently and the
+   trip point moved 5.5 mV towards DET = 1 at tt. RFR is now equal to RF2, and the trip point
+   lies within 4 mV of RECT = THR at the four corners. RECT keeps its second section, so it
+   still lags THR on a common-mode step, and the damped bench, whose bias release steps the
+   tank common mode, never sets DET over 16 seeds at tt.
 
 Layout
 ------
