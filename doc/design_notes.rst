@@ -296,6 +296,14 @@ mirror image of the I core. A plot of the drawn core is made by ``make layout-pl
 
 .. image:: qvco_core_layout.png
 
+Estimated wire loads beside the drawn core
+   The extracted core tunes 6.5% below the schematic (2.289 GHz at tt, code 3, VTUNE 0.9 V, in
+   the core bench of signoff/qvco_core.toml, run of 2026-12-23 on this commit), so the macro
+   cannot run on it before the band is re-centred. Until then the macro's benches run the
+   schematic, and the schematic keeps its estimated wire loads (CW capacitors on the tank,
+   source and gate nodes). They carry lvs_ignore, so the LVS netlist of the core leaves them
+   out and compares only drawn devices.
+
 Varactor well enclosure
    The generator's varactor units enclose their poly heads with only 0.015 um of n-well, and
    Magic's full rules ask for 0.15 um (varac.5), 1120 errors over the four arrays. Each

@@ -217,6 +217,19 @@ C {devices/lab_pin.sym} 1360 70 0 1 {name=p200 lab=y2i}
 C {devices/lab_pin.sym} 1360 130 0 1 {name=p201 lab=bb2}
 C {devices/lab_pin.sym} 1340 100 0 0 {name=p202 lab=VSSA}
 T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VVAR when off} 500 160 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1500 -450 0 0 {name=CWAI gnd=VSSA value=30f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 -460 0 1 {name=p203 lab=IP}
+C {devices/parax_cap.sym} 1560 -450 0 0 {name=CWBI gnd=VSSA value=30f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1560 -460 0 1 {name=p204 lab=IN}
+C {devices/parax_cap.sym} 1620 -450 0 0 {name=CWSPI gnd=VSSA value=20f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1620 -460 0 1 {name=p205 lab=spi}
+C {devices/parax_cap.sym} 1680 -450 0 0 {name=CWSNI gnd=VSSA value=20f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1680 -460 0 1 {name=p206 lab=sni}
+C {devices/parax_cap.sym} 1740 -450 0 0 {name=CWGPI gnd=VSSA value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1740 -460 0 1 {name=p207 lab=gpi}
+C {devices/parax_cap.sym} 1800 -450 0 0 {name=CWGNI gnd=VSSA value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1800 -460 0 1 {name=p208 lab=gni}
+T {estimated wire loads of the schematic view, left out of LVS (lvs_ignore), where the extraction stands for them} 1500 -500 0 0 0.2 0.2 {}
 T {20 k switch-end bias: an off branch keeps a Q of 60 or more} 260 40 0 0 0.2 0.2 {}
 T {C2 sees the tail drain, C1 the tank} 760 -400 0 0 0.2 0.2 {}
 T {the B-side pair mirrors the A side} 760 -100 0 0 0.2 0.2 {}
@@ -374,6 +387,19 @@ C {devices/lab_pin.sym} 1360 1470 0 1 {name=p400 lab=y2q}
 C {devices/lab_pin.sym} 1360 1530 0 1 {name=p401 lab=bb2}
 C {devices/lab_pin.sym} 1340 1500 0 0 {name=p402 lab=VSSA}
 T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VVAR when off} 500 1560 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1500 950 0 0 {name=CWAQ gnd=VSSA value=30f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 940 0 1 {name=p403 lab=QP}
+C {devices/parax_cap.sym} 1560 950 0 0 {name=CWBQ gnd=VSSA value=30f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1560 940 0 1 {name=p404 lab=QN}
+C {devices/parax_cap.sym} 1620 950 0 0 {name=CWSPQ gnd=VSSA value=20f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1620 940 0 1 {name=p405 lab=spq}
+C {devices/parax_cap.sym} 1680 950 0 0 {name=CWSNQ gnd=VSSA value=20f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1680 940 0 1 {name=p406 lab=snq}
+C {devices/parax_cap.sym} 1740 950 0 0 {name=CWGPQ gnd=VSSA value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1740 940 0 1 {name=p407 lab=gpq}
+C {devices/parax_cap.sym} 1800 950 0 0 {name=CWGNQ gnd=VSSA value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1800 940 0 1 {name=p408 lab=gnq}
+T {estimated wire loads of the schematic view, left out of LVS (lvs_ignore), where the extraction stands for them} 1500 900 0 0 0.2 0.2 {}
 T {20 k switch-end bias: an off branch keeps a Q of 60 or more} 260 1440 0 0 0.2 0.2 {}
 T {C2 sees the tail drain, C1 the tank} 760 1000 0 0 0.2 0.2 {}
 T {the B-side pair mirrors the A side} 760 1300 0 0 0.2 0.2 {}
