@@ -43,7 +43,23 @@ Bank switch voltages
    core device over both wake-ups (core_device_voltage). Its runs on 2026-12-22 give 1.959 V at
    tt, 1.865 V at ss_cold, 1.903 V at ss_hot and 2.121 V at ff_hot, each on an on switch (bit 1,
    or bit 2 at ff_hot), whose gate sits at VDDD while its source swings below VSSA with the tank.
-   The on switches still exceed the 1.95 V rating at tt and ff_hot, so this row is open.
+   The largest of these came at power-down: the tank common mode falls by about 1 V when the
+   bias goes off, and an on switch's ends were pulled to -0.22 V under a gate still at VDDD.
+   The bank drivers now open every switch while bias_en is low (a NOR with bias_en_b), so at
+   power-down the ends fall to the junction clamp, about -0.5 V, under a gate at 0 V. In steady
+   oscillation an on switch's ends stay above -0.02 V, about 1.91 V of gate-source voltage at
+   ff_hot (quadrature bench, ff_hot, 2026-12-22).
+   Two other ways were tried and left. Driving the switch gates from VVAR through inverters on
+   VVAR kept the gate below the rating, but at ss_hot the oscillation at code 7 decayed after
+   its kick and the tune bench failed. Low-Vt switches 1.5 times wider on a VVAR gate gave
+   spurious periods of about 660 MHz and 256 MHz at ss_hot.
+
+Bank driver leakage in power-down
+   The NOR that opens the bank switches in power-down held its output low with one off 8 um
+   pfet while the BANK pins were high, and VDDD leaked 1.85 uA at ff, 85 C, 1.89 V (sleep
+   bench, 2026-12-23), against 1.2 uA allowed. Its other input is now a NAND of the BANK pin
+   with bias_en, so in power-down both pfets of the NOR are off in series whatever the pins
+   are, and the same run gives 0.85 uA.
 
 Band centred low
    With a fixed tank capacitor of 0.58 pF the typical corner needed code 2 and code 0 did not
@@ -224,6 +240,16 @@ Fast charge into a filtered port
    the filter let it go; a dummy nfet on each port, gated by fast_off, takes it back (7 um on
    VTAIL, 3 um on VBP), and the tail current now moves by 0.07% when FAST falls at tt.
 
+Filter passes at a low VDDD
+   The nfet that shorts each filter while FAST is high has its gate at VDDD and must pull a
+   port down from VDDA to about 0.8 V. With VDDA at 1.89 V and VDDD at 1.71 V, at ff, 85 C,
+   its gate drive over the fast copy's 0.9 V was too small, and bias_start read 59.4 ns (make
+   crossings, 2026-12-23, at b438f0f), over the 50 ns row. An hvt pfet of 8 um beside each nfet,
+   gated by fast_off, carries the first part of the swing from VDDA, where the nfet is weakest;
+   hvt because the fast copy sits at VDDA outside FAST, and a 2 um hvt pfet leaks 9 pA there at
+   ff, 85 C, against 134 nA for the 12 um standard pfet tried before. The same bench then reads
+   47.0 ns at that crossing (single ngspice runs of the bias deck, 2026-12-23).
+
 Bias testbench load
    The cores start oscillating from the bias step, and 1 ns averages of their supply current
    then swing by 10 to 27%. The bias testbench places a kit resistor across each tank, which the
@@ -279,6 +305,12 @@ Zero-swing margin below the comparator offset
    corners. At the smallest final swing, a single-ended tank amplitude of 195 mV at ss_hot,
    RECT - THR is 57 mV in the wake bench, and det_offset with that swing on a 1.18 V common mode
    needs RECT - THR to fall by 42.0 mV before DET releases, 7.4 sigma (runs of 2026-12-22).
+
+Zero-swing margin at low resistance
+   ROFF sets the zero-swing margin with its drop, and a res_high_po drop falls with the low
+   resistor corner. At ss, -40 C, 1.71 V with low resistors and capacitors the margin read
+   28.8 mV (make crossings, 2026-12-23, at b438f0f), under the 29 mV row. ROFF is now 6.6 um
+   long, 36 mV at 40 uA.
 
 Kickback through unequal filter resistors
    The larger input pair kicks more charge onto RECT and THR at each evaluation. RECT saw it

@@ -49,11 +49,12 @@ C {devices/lab_pin.sym} 800 -770 0 1 {name=p28 lab=VSSA}
 T {0.13 pF peak hold,
 slews 0.3 V/ns on
 the 40 uA sink} 780 -750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=ROFF W=2.85 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=ROFF W=2.85 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -830 0 1 {name=p29 lab=hold}
 C {devices/lab_pin.sym} 1000 -770 0 1 {name=p30 lab=sink}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=p31 lab=VSSA}
-T {33 mV at 40 uA, over
+T {36 mV at 40 uA; at low
+res and -40 C still over
 5 sigma of the trip
 offset at zero swing;
 wide for matching} 980 -750 0 0 0.2 0.2 {}

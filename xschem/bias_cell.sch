@@ -447,7 +447,13 @@ C {devices/lab_pin.sym} 560 -6390 0 1 {name=l269 lab=fast_tail}
 C {devices/lab_pin.sym} 560 -6330 0 1 {name=l270 lab=VTAIL}
 C {devices/lab_pin.sym} 520 -6360 0 0 {name=l271 lab=FAST}
 C {devices/lab_pin.sym} 560 -6360 0 1 {name=l272 lab=VSSA}
-T {fast copy into VTAIL while FAST, as wide as the fast-path pass; gated by FAST so it opens before the fast sinks release, nfet only so no off pfet leaks into the 600 kohm port} 520 -6315 0 0 0.2 0.2 {}
+T {fast copy into VTAIL while FAST, as wide as the fast-path pass; gated by FAST so it opens before the fast sinks release, with an hvt pfet beside it (Mtf_p)} 520 -6315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 -6360 0 0 {name=Mtf_p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 -6390 0 1 {name=l300 lab=VTAIL}
+C {devices/lab_pin.sym} 980 -6330 0 1 {name=l301 lab=fast_tail}
+C {devices/lab_pin.sym} 940 -6360 0 0 {name=l302 lab=fast_off}
+C {devices/lab_pin.sym} 980 -6360 0 1 {name=l303 lab=VDDA}
+T {pfet half of the VTAIL pass: the port starts at VDDA, where Mtf_n has only VDDD - 0.9 V of gate drive (bias_start 59 ns at VDDA 1.89 V, VDDD 1.71 V, ff 85 C without it); hvt, 9 pA off at ff 85 C} 940 -6315 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1380 -6360 0 0 {name=Cw_tail_ref gnd=VSSA value=20f m=1}
 C {devices/lab_pin.sym} 1380 -6370 0 1 {name=l277 lab=tail_ref}
 T {estimated wire load} 1360 -6315 0 0 0.2 0.2 {}
@@ -462,7 +468,13 @@ C {devices/lab_pin.sym} 980 -6900 0 1 {name=l283 lab=fast_vbp}
 C {devices/lab_pin.sym} 980 -6840 0 1 {name=l284 lab=VBP}
 C {devices/lab_pin.sym} 940 -6870 0 0 {name=l285 lab=FAST}
 C {devices/lab_pin.sym} 980 -6870 0 1 {name=l286 lab=VSSA}
-T {fast copy into VBP while FAST, as wide as the fast-path pass; gated by FAST so it opens before the fast sinks release, nfet only so no off pfet leaks into the 660 kohm port} 940 -6825 0 0 0.2 0.2 {}
+T {fast copy into VBP while FAST, as wide as the fast-path pass; gated by FAST so it opens before the fast sinks release, with an hvt pfet beside it (Mbf_p)} 940 -6825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 -6870 0 0 {name=Mbf_p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -6900 0 1 {name=l304 lab=VBP}
+C {devices/lab_pin.sym} 1400 -6840 0 1 {name=l305 lab=fast_vbp}
+C {devices/lab_pin.sym} 1360 -6870 0 0 {name=l306 lab=fast_off}
+C {devices/lab_pin.sym} 1400 -6870 0 1 {name=l307 lab=VDDA}
+T {pfet half of the VBP pass, for the same start from VDDA; hvt, so the fast copy at VDDA outside FAST leaks pA, not the 134 nA of a standard pfet} 1360 -6825 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1800 -6870 0 0 {name=Cw_vbp_ref gnd=VSSA value=20f m=1}
 C {devices/lab_pin.sym} 1800 -6880 0 1 {name=l291 lab=vbp_ref}
 T {estimated wire load} 1780 -6825 0 0 0.2 0.2 {}
