@@ -55,7 +55,7 @@ You select the bank code that covers the band at your corner. The benches find i
 
 ## Using the project
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice 45 with its vlnggen script, Verilator and Python 3 with the packages of requirements.txt (numpy, pytest, from PyPI). The PDK is sky130A under $PDK_ROOT.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice 45 with its vlnggen script, Verilator, Magic, Netgen and KLayout, and Python 3 with its venv module. The PDK is sky130A under $PDK_ROOT. make builds a Python environment under build/venv from requirements.txt (numpy, pytest, from PyPI), and the tests, the posts and the command benches run in it.
 
 Build everything and run the typical wake-up of the whole macro:
 
@@ -65,9 +65,17 @@ Run the tests:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, the run ends SIGNOFF OPEN. `.ci/run` installs what CI uses, builds everything, runs the tests and the sign-off and prints signoff/pending.
+`make signoff` runs `signoff run` on every configuration in signoff/: ticquad.toml, the whole macro on transistors, and qvco_core.toml, the drawn QVCO core alone with its DRC, LVS, extraction and quadrature row. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, the runs end SIGNOFF OPEN. `.ci/run` installs what CI uses, builds everything, runs the tests and the sign-off and prints signoff/pending.
 
-`make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records both wake_ns values in runs/kick_scaling.txt. It is not part of CI. Its run of 2026-12-22 found no shift at all, where about 21 ns was expected, because the bias release already leaves about 1 mV across the tank, twenty times the kick, and that starts the oscillation, as the design notes explain under Benches.
+`make layout` draws the QVCO core with Magic from the kit's device generators (layout/qvco_core.tcl) into build/layout/qvco_core.gds, writes its LVS netlist and its extraction with wiring capacitance. `make layout-plot` renders doc/qvco_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE).
+
+Three records are made outside CI, each with the commit and date of its run:
+
+- `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
+- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure.
+- `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
+
+`CORES=N` limits the first two to N cores.
 
 ## Benches
 
@@ -91,8 +99,11 @@ The CPU times are the wall times of single runs at ff_hot in that sign-off run, 
 | xschem/ | Leaf schematics: qvco_core, lo_buffer, bias_cell, amp_detector, strongarm, mixer_quad |
 | spice/ | ticquad (the macro with its interface gates) and tank_inductor |
 | rtl/ | wake_sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks and the command benches |
-| measure/ | Measurement code: quadrature, wake-up time, phase noise estimate |
-| signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Design review table and design notes |
+| layout/ | Magic scripts: the drawn QVCO core and its extraction |
+| benches/ | ngspice decks, the command benches and the records script |
+| measure/ | Measurement code: quadrature, wake-up time, device voltages, phase noise estimate |
+| signoff/ | Sign-off configurations, the locked limits, the open items, and in offline/ the configurations of the records |
+| mk/ | Make rules of the d_cosim library and the layout |
+| runs/ | Records made outside CI |
+| doc/ | Design review table, design notes, layout plot and its generator |
 | tests/ | Tests of the measurement code, planted faults |
