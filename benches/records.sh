@@ -44,9 +44,9 @@ mkdir -p "$(dirname "$record")"
     run build/signoff/crossings/wake wake --corner ss_cold_rclow
     ;;
   mismatch)
-    run build/signoff/mismatch/quad_tt quad --corner tt --samples 64 --at vtune=0,1.8
-    run build/signoff/mismatch/quad_ends quad --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8
+    run build/signoff/mismatch/quad_ends quad --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
+    run build/signoff/mismatch/quad_tt quad --corner tt --samples 64 --at vtune=0,1.8
     ;;
   *)
     echo "records: unknown kind $kind" >&2

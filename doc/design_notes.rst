@@ -54,6 +54,16 @@ Bank switch voltages
    its kick and the tune bench failed. Low-Vt switches 1.5 times wider on a VVAR gate gave
    spurious periods of about 660 MHz and 256 MHz at ss_hot.
 
+Bank switch ends at the next wake-up
+   With the switches open in power-down, an off switch's ends and its bb node have no DC path:
+   MBP cannot pull bb below its own threshold once VVAR has fallen, so the ends follow the
+   falling tank common mode down to about -0.45 V and stay there for microseconds (-0.49 V to
+   -0.41 V over the 110 ns of power-down in the wake bench, ff_hot). Closed again with bias_en,
+   a switch then had its gate at VDDD over ends still below VSSA: core_device_voltage read
+   2.018 V at tt and 1.950 V at ff_hot (wake runs of 2026-12-23 at 721881c). The bank drivers
+   now wait for BIAS_OK as well, and by then the tail has lifted the tank common mode and the
+   ends with it.
+
 Bank driver leakage in power-down
    The NOR that opens the bank switches in power-down held its output low with one off 8 um
    pfet while the BANK pins were high, and VDDD leaked 1.85 uA at ff, 85 C, 1.89 V (sleep
@@ -85,9 +95,17 @@ Start-up set by the bias release, not by the kick
    The cause is the bias release itself. The tank nodes sit on the pfet and the nfet side of
    one branch, so the common-mode step at release leaves about 1 mV across the tank 20 ns after
    EN, twenty times the kick, and that step grows into the oscillation while the tail settles.
-   This excitation is a deterministic part of the circuit and not a numerical artefact, but it
-   means that wake_ns does not show the kick's effect. A smaller release step, or a kick placed
-   before the tail has gain, is needed before the kick can be shown to start the oscillation.
+   This excitation is a deterministic part of the circuit and not a numerical artefact, so
+   wake_ns does not rest on the kick, and the wake bench keeps it only as the thermal floor.
+   A start from noise alone, with no release step, would begin from the kick's level, about 22
+   times below the release step, and reach the same amplitude 9.33 ns x ln 22 = 29 ns later.
+   READY moves in whole REFCLK periods. In the second wake-up at tt, which sets wake_ns, RECT -
+   THR crosses zero about 17 ns before the comparator clock edge that first catches it (826 ns
+   against 842.65 ns, single ngspice run of the wake deck, 2026-12-23), so a crossing 29 ns
+   later is caught one period later, and wake_ns would read 226.6 ns instead of 201.6 ns. The
+   other three corners give the same wake_ns to 0.05 ns, so their crossings fall in the same
+   clock period; one that fell within 4 ns of its edge would be caught two periods later, at
+   251.6 ns, over the 250 ns row. The crossing time of those corners was not measured.
 
 Sequencer output at the operating point
    d_cosim holds its outputs at 0 during the operating point, so the macro is in power-down at

@@ -140,3 +140,74 @@ is named.
      - no_reference, with IREF missing and an offset of each sign: READY stays low at every
        corner. A copy with BIAS_OK tied high raised READY at tt (offset of +, comparator
        decision 1).
+   * - 19
+     - high
+     - The README's test command fails on a machine with only Python 3: make test runs python3 -m
+       pytest, and there is no pytest; the wake post needs numpy.
+     - make builds build/venv from requirements.txt (make venv, a prerequisite of all and test),
+       and the tests, the posts and the command benches run its Python; .ci/run calls make.
+     - .ci/run on a clean clone with an empty HOME: @@CI_TESTS@@
+   * - 20
+     - high
+     - The phase-noise estimate rests on Gamma means that its injection windows cannot measure:
+       at ff_hot the figure moved from -110.8 to -103.9 dBc/Hz with the wait after each
+       injection.
+     - Each source's mean comes from the static frequency shift of a held DC step of each sign
+       (mean = q_max 2 pi df / I), with the varactor gate common mode taken back to its DC
+       level; the harmonics still come from the injections, and the bench log prints both means.
+     - tests/test_phase_noise.py checks both parts against known answers. pnoise @@PN@@.
+   * - 21
+     - medium
+     - The kick-scaling result stood on signoff/pending as a failure, though it shows that the
+       oscillation starts from the bias release and not from the kick.
+     - A design note states the finding and what a start from noise alone would give; make
+       kick-scaling stays, outside CI.
+     - runs/kick_scaling.txt: wake_ns moved 0 ns for kicks of 0.1 and 10. A start from noise
+       would come about 29 ns later (9.33 ns x ln 22); at tt that is one REFCLK period, 226.6 ns
+       (design notes, Benches).
+   * - 22
+     - high
+     - The phase-noise estimate leaves out the bias lines: the reference mirror's 1/f noise, 62
+       to 67 nV/rtHz on VTAIL at 1 MHz, would bring the figure to about -100 dBc/Hz.
+     - VTAIL and VBP reach the cores through res_high_po low-pass filters (600 kohm against 4.5
+       pF, 660 kohm against 2.4 pF), shorted by an nfet and an hvt pfet while FAST is high.
+       VTAIL, VBP, VVAR and the nfet gate divider are sources of the estimate at the node where
+       they enter, on both cores together.
+     - pnoise at tt: VTAIL 6.0 and VBP 24 nV/rtHz at the core ports; the line terms stay below
+       -116 dBc/Hz. @@PN@@. bias_start @@BIAS@@.
+   * - 23
+     - high
+     - Off bank switches see more than the 1.8 V devices allow: 2.11 to 2.15 V in steady
+       oscillation and up to 2.44 V after EN.
+     - Off switch ends biased at VVAR through the bank inverters (XMBP0 to XMBP2 source at
+       VVAR); every switch opened while bias_en is low, so the falling tank common mode at
+       power-down meets an open switch. Row core_device_voltage of the project's own: the
+       largest |Vgs|, |Vgd| and |Vds| of every core device over both wake-ups, at most 1.95 V.
+     - wake: core_device_voltage @@VDEV@@.
+   * - 24
+     - high
+     - The detector's margin at zero swing (17 to 22 mV) is smaller than 5 sigma of the
+       comparator's offset (8.9 mV sigma), so 1 to 2 samples in 37 set det with no LO.
+     - Standard-Vt 12/0.5 input pair and longer latch devices (5.66 mV sigma over 16 seeds),
+       ROFF 6.6 um long for 36 mV at 40 uA, equal filter resistors on RECT and THR.
+     - det_offset: detector_zero_margin @@DET0@@ (at least 29 mV, 5 sigma); damped, 16 seeds
+       with the tanks damped: READY stays low (no_lo_ready @@DAMPED@@); detector_swing_margin
+       @@DETS@@.
+   * - 25
+     - medium
+     - A BANK pin at the VDDD level leaks through the core's standard-Vt bank drivers on VDDA:
+       2.19 uA at ff_hot with VDDA 1.89 V and BANK at 1.71 V.
+     - The BANK pins are received by gates on VDDD, and the core's bank drivers have their
+       pfet sources at VVAR, which is at 0 V in power-down, so no pfet on VDDA sees a BANK
+       level. The crossings add VDDA 1.89 V with VDDD 1.71 V and the reverse.
+     - make crossings (runs/crossings.txt): sleep_current at most 0.061 uA, at ff_hot_vdda_high
+       (2.21 uA on the landed design in the same bench).
+   * - 26
+     - low
+     - REFCLK keeps clocking the pin receivers and the comparator clock gate in sleep, 1.4 to
+       1.8 uA from VDDD at ff_hot.
+     - REFCLK enters through a clock gate at the pin, set only while REFCLK is low and cleared
+       only while the gated clock is low, so no EN phase gives a short pulse; the sleep bench
+       prints the VDDD current.
+     - clock_gate: every pulse at least 12.5 ns (refclk_gate_whole_pulses, at least 12 ns);
+       sleep_vddd_current @@SLEEPD@@ (at most 1.2 uA).

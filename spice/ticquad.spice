@@ -85,12 +85,19 @@ xrx_clk REFCLK en_b refclk_g VDDD VSSA tq_clock_gate
 * up to 320 um of gate width a bit. The first stage is a NAND with bias_en, so
 * in power-down both pfets of each NOR are off in series: one off 8 um pfet per
 * bit leaked 0.3 uA from VDDD at ff, 85 C.
+* An open switch's ends and its bb node float in power-down and follow the
+* falling tank common mode down to about -0.45 V, where they stay for
+* microseconds. The switches close only once BIAS_OK reports the mirrored
+* reference, when the tail has lifted the tank common mode and the ends with it;
+* closed with bias_en alone, an on switch saw 2.02 V from gate to source at the
+* next wake-up at tt.
+xbias_up bias_en bias_ok bias_up_b VDDD VSSA tq_nand2 wn=2 wp=2
 xrx_bank0a BANK0 bias_en bank0_b VDDD VSSA tq_nand2 wn=0.5 wp=1
-xrx_bank0b bank0_b bias_en_b bank0_d VDDD VSSA tq_nor2 wn=2 wp=8
+xrx_bank0b bank0_b bias_up_b bank0_d VDDD VSSA tq_nor2 wn=2 wp=8
 xrx_bank1a BANK1 bias_en bank1_b VDDD VSSA tq_nand2 wn=0.5 wp=1
-xrx_bank1b bank1_b bias_en_b bank1_d VDDD VSSA tq_nor2 wn=2 wp=8
+xrx_bank1b bank1_b bias_up_b bank1_d VDDD VSSA tq_nor2 wn=2 wp=8
 xrx_bank2a BANK2 bias_en bank2_b VDDD VSSA tq_nand2 wn=0.5 wp=1
-xrx_bank2b bank2_b bias_en_b bank2_d VDDD VSSA tq_nor2 wn=2 wp=8
+xrx_bank2b bank2_b bias_up_b bank2_d VDDD VSSA tq_nor2 wn=2 wp=8
 
 * Detector decision, forced low until the bias reports its reference
 xdet_gate det bias_ok det_n VDDD VSSA tq_nand2 wn=1 wp=1
