@@ -83,6 +83,26 @@ class LineSource:
     sensitivity: float
 
 
+def reference_period(reference_time, reference, perturbed_time, start, stop, min_cycles):
+    """Return the mean period of the reference over [start, stop], in s.
+
+    Raise WaveformError when the window lies outside either run or holds
+    fewer than ``min_cycles`` full cycles of the reference.
+    """
+    for time, name in ((reference_time, "reference"), (perturbed_time, "perturbed run")):
+        if not (time[0] <= start < stop <= time[-1]):
+            raise WaveformError(
+                f"window {start:.6g} to {stop:.6g} s is outside the {name}, {time[0]:.6g} to {time[-1]:.6g} s"
+            )
+    rising = crossings(reference_time, reference, 0.0, "rising", "cubic")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) - 1 < min_cycles:
+        raise WaveformError(
+            f"window {start:.6g} to {stop:.6g} s holds {max(len(rising) - 1, 0)} full cycles, {min_cycles} are needed"
+        )
+    return (rising[-1] - rising[0]) / (len(rising) - 1)
+
+
 def phase_shift(reference_time, reference, perturbed_time, perturbed, start, stop, min_cycles=2):
     """Return the lasting phase shift of a perturbed run, in radians.
 
@@ -97,24 +117,10 @@ def phase_shift(reference_time, reference, perturbed_time, perturbed, start, sto
     window holds fewer than ``min_cycles`` full cycles or a pair differs by
     a quarter period or more, where the pairing is ambiguous.
     """
-    reference_time = np.asarray(reference_time, dtype=float)
-    perturbed_time = np.asarray(perturbed_time, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    perturbed = np.asarray(perturbed, dtype=float)
-    for time, name in ((reference_time, "reference"), (perturbed_time, "perturbed run")):
-        if not (time[0] <= start < stop <= time[-1]):
-            raise WaveformError(
-                f"window {start:.6g} to {stop:.6g} s is outside the {name}, {time[0]:.6g} to {time[-1]:.6g} s"
-            )
-
-    # Take the period of the reference
-    rising = crossings(reference_time, reference, 0.0, "rising", "cubic")
-    rising = rising[(rising >= start) & (rising <= stop)]
-    if len(rising) - 1 < min_cycles:
-        raise WaveformError(
-            f"window {start:.6g} to {stop:.6g} s holds {max(len(rising) - 1, 0)} full cycles, {min_cycles} are needed"
-        )
-    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+    reference_time, reference, perturbed_time, perturbed = (
+        np.asarray(values, dtype=float) for values in (reference_time, reference, perturbed_time, perturbed)
+    )
+    period = reference_period(reference_time, reference, perturbed_time, start, stop, min_cycles)
 
     # Pair the crossings of each edge
     delays = []
@@ -149,24 +155,10 @@ def frequency_shift(reference_time, reference, perturbed_time, perturbed, start,
     fewer than ``min_cycles`` full cycles or a pair differs by a quarter
     period or more.
     """
-    reference_time = np.asarray(reference_time, dtype=float)
-    perturbed_time = np.asarray(perturbed_time, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    perturbed = np.asarray(perturbed, dtype=float)
-    for time, name in ((reference_time, "reference"), (perturbed_time, "perturbed run")):
-        if not (time[0] <= start < stop <= time[-1]):
-            raise WaveformError(
-                f"window {start:.6g} to {stop:.6g} s is outside the {name}, {time[0]:.6g} to {time[-1]:.6g} s"
-            )
-
-    # Take the period of the reference
-    rising = crossings(reference_time, reference, 0.0, "rising", "cubic")
-    rising = rising[(rising >= start) & (rising <= stop)]
-    if len(rising) - 1 < min_cycles:
-        raise WaveformError(
-            f"window {start:.6g} to {stop:.6g} s holds {max(len(rising) - 1, 0)} full cycles, {min_cycles} are needed"
-        )
-    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+    reference_time, reference, perturbed_time, perturbed = (
+        np.asarray(values, dtype=float) for values in (reference_time, reference, perturbed_time, perturbed)
+    )
+    period = reference_period(reference_time, reference, perturbed_time, start, stop, min_cycles)
 
     # Pair the crossings of each edge
     moments, delays, edges = [], [], []
