@@ -99,13 +99,14 @@ Start-up set by the bias release, not by the kick
    wake_ns does not rest on the kick, and the wake bench keeps it only as the thermal floor.
    A start from noise alone, with no release step, would begin from the kick's level, about 22
    times below the release step, and reach the same amplitude 9.33 ns x ln 22 = 29 ns later.
-   READY moves in whole REFCLK periods. In the second wake-up at tt, which sets wake_ns, RECT -
-   THR crosses zero about 17 ns before the comparator clock edge that first catches it (826 ns
-   against 842.65 ns, single ngspice run of the wake deck, 2026-12-23), so a crossing 29 ns
-   later is caught one period later, and wake_ns would read 226.6 ns instead of 201.6 ns. The
-   other three corners give the same wake_ns to 0.05 ns, so their crossings fall in the same
-   clock period; one that fell within 4 ns of its edge would be caught two periods later, at
-   251.6 ns, over the 250 ns row. The crossing time of those corners was not measured.
+   READY moves in whole REFCLK periods, so such a start adds one period, 25 ns, or two where
+   RECT - THR crosses zero less than 4 ns before the comparator clock edge that first catches
+   it. At 721881c, where the second wake-up set wake_ns to 201.6 ns at tt, that crossing came
+   about 17 ns before its edge (826 ns against 842.65 ns, single ngspice run of the wake deck,
+   2026-12-23), so one period would be added. With the bank switches closing on BIAS_OK, the
+   wake runs of 2026-12-23 at b976dc5 read 176.6 ns at tt and ff_hot and 199.6 ns at ss_hot,
+   the slowest corner, where a noise-only start would give 224.6 ns, or 249.6 ns if two periods
+   were added, inside the 250 ns row either way. The crossing time at b976dc5 was not measured.
 
 Sequencer output at the operating point
    d_cosim holds its outputs at 0 during the operating point, so the macro is in power-down at

@@ -163,8 +163,8 @@ is named.
      - A design note states the finding and what a start from noise alone would give; make
        kick-scaling stays, outside CI.
      - runs/kick_scaling.txt: wake_ns moved 0 ns for kicks of 0.1 and 10. A start from noise
-       would come about 29 ns later (9.33 ns x ln 22); at tt that is one REFCLK period, 226.6 ns
-       (design notes, Benches).
+       would come about 29 ns later (9.33 ns x ln 22), one or two REFCLK periods on READY: 224.6
+       or at most 249.6 ns at ss_hot, the slowest corner at 199.6 ns (design notes, Benches).
    * - 22
      - high
      - The phase-noise estimate leaves out the bias lines: the reference mirror's 1/f noise, 62
@@ -180,9 +180,11 @@ is named.
      - Off bank switches see more than the 1.8 V devices allow: 2.11 to 2.15 V in steady
        oscillation and up to 2.44 V after EN.
      - Off switch ends biased at VVAR through the bank inverters (XMBP0 to XMBP2 source at
-       VVAR); every switch opened while bias_en is low, so the falling tank common mode at
-       power-down meets an open switch. Row core_device_voltage of the project's own: the
-       largest |Vgs|, |Vgd| and |Vds| of every core device over both wake-ups, at most 1.95 V.
+       VVAR); every switch open while bias_en is low, so the falling tank common mode at
+       power-down meets an open switch, and closed again only on BIAS_OK, once the tail has
+       lifted the ends that power-down left below VSSA. Row core_device_voltage of the
+       project's own: the largest |Vgs|, |Vgd| and |Vds| of every core device over both
+       wake-ups, at most 1.95 V.
      - wake: core_device_voltage @@VDEV@@.
    * - 24
      - high
