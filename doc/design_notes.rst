@@ -62,7 +62,10 @@ Bank switch ends at the next wake-up
    a switch then had its gate at VDDD over ends still below VSSA: core_device_voltage read
    2.018 V at tt and 1.950 V at ff_hot (wake runs of 2026-12-23 at 721881c). The bank drivers
    now wait for BIAS_OK as well, and by then the tail has lifted the tank common mode and the
-   ends with it.
+   ends with it. The CI run of 7fa9011 reads 1.746 to 1.939 V, worst at ff_hot, where the
+   largest is an on switch at the moment of power-down: its gate rises about 40 mV over VDDD
+   through the NOR's own input coupling before the NOR pulls it down (single ngspice run of a
+   shortened wake deck at ff_hot, 2026-12-23).
 
 Bank driver leakage in power-down
    The NOR that opens the bank switches in power-down held its output low with one off 8 um

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work began, and a second review of the plan and the
 specification added four more cases. Each failing case below was worked through the plan, and
 the table gives its severity, the fix that is in the design, and the test or run that covers it
-with the result it gave. Results come from the ``signoff run signoff/ticquad.toml`` inside
-``.ci/run`` on a clean clone of commit 3fc1cd6, on 2026-12-22, on the schematic, unless another run
-is named.
+with the result it gave. Rows 1 to 18 give the results of the ``signoff run
+signoff/ticquad.toml`` inside ``.ci/run`` on a clean clone of commit 3fc1cd6, on 2026-12-22, and
+rows 19 to 26, the repairs found when the first circuit was read, those of the same run on commit
+7fa9011, on 2026-12-23, on the schematic, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +147,7 @@ is named.
        pytest, and there is no pytest; the wake post needs numpy.
      - make builds build/venv from requirements.txt (make venv, a prerequisite of all and test),
        and the tests, the posts and the command benches run its Python; .ci/run calls make.
-     - .ci/run on a clean clone with an empty HOME: @@CI_TESTS@@
+     - .ci/run on a clean clone with an empty HOME: make test, 131 passed, and the sign-off ran with build/venv's Python.
    * - 20
      - high
      - The phase-noise estimate rests on Gamma means that its injection windows cannot measure:
@@ -155,7 +156,8 @@ is named.
      - Each source's mean comes from the static frequency shift of a held DC step of each sign
        (mean = q_max 2 pi df / I), with the varactor gate common mode taken back to its DC
        level; the harmonics still come from the injections, and the bench log prints both means.
-     - tests/test_phase_noise.py checks both parts against known answers. pnoise @@PN@@.
+     - tests/test_phase_noise.py checks both parts against known answers. pnoise: -117.5 to
+       -114.5 dBc/Hz, worst at ff_hot (at most -106), with both means in the log.
    * - 21
      - medium
      - The kick-scaling result stood on signoff/pending as a failure, though it shows that the
@@ -174,7 +176,8 @@ is named.
        VTAIL, VBP, VVAR and the nfet gate divider are sources of the estimate at the node where
        they enter, on both cores together.
      - pnoise at tt: VTAIL 6.0 and VBP 24 nV/rtHz at the core ports; the line terms stay below
-       -116 dBc/Hz. @@PN@@. bias_start @@BIAS@@.
+       -116 dBc/Hz (single run of 2026-12-22). phase_noise -114.5 dBc/Hz at ff_hot;
+       bias_start 33.3 to 41.2 ns, and at most 47.1 ns at the crossings (runs/crossings.txt).
    * - 23
      - high
      - Off bank switches see more than the 1.8 V devices allow: 2.11 to 2.15 V in steady
@@ -185,16 +188,17 @@ is named.
        lifted the ends that power-down left below VSSA. Row core_device_voltage of the
        project's own: the largest |Vgs|, |Vgd| and |Vds| of every core device over both
        wake-ups, at most 1.95 V.
-     - wake: core_device_voltage @@VDEV@@.
+     - wake: core_device_voltage 1.746 to 1.939 V, worst at ff_hot, and 1.745 V at
+       ss, -40 C, 1.71 V with low resistors (runs/crossings.txt).
    * - 24
      - high
      - The detector's margin at zero swing (17 to 22 mV) is smaller than 5 sigma of the
        comparator's offset (8.9 mV sigma), so 1 to 2 samples in 37 set det with no LO.
      - Standard-Vt 12/0.5 input pair and longer latch devices (5.66 mV sigma over 16 seeds),
        ROFF 6.6 um long for 36 mV at 40 uA, equal filter resistors on RECT and THR.
-     - det_offset: detector_zero_margin @@DET0@@ (at least 29 mV, 5 sigma); damped, 16 seeds
-       with the tanks damped: READY stays low (no_lo_ready @@DAMPED@@); detector_swing_margin
-       @@DETS@@.
+     - det_offset: detector_zero_margin 38.9 to 49.5 mV, and at least 31.2 mV at the crossings (at least 29 mV, 5 sigma); damped, 16 seeds
+       with the tanks damped: READY stays low (no_lo_ready 0 in all 16 samples); detector_swing_margin
+       at least 51.6 mV (ss_hot).
    * - 25
      - medium
      - A BANK pin at the VDDD level leaks through the core's standard-Vt bank drivers on VDDA:
@@ -212,4 +216,4 @@ is named.
        only while the gated clock is low, so no EN phase gives a short pulse; the sleep bench
        prints the VDDD current.
      - clock_gate: every pulse at least 12.5 ns (refclk_gate_whole_pulses, at least 12 ns);
-       sleep_vddd_current @@SLEEPD@@ (at most 1.2 uA).
+       sleep_vddd_current 0.85 uA at ff_hot (at most 1.2 uA).

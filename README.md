@@ -18,22 +18,25 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 3fc1cd6, on 2026-12-22, on the schematic (no layout is drawn yet), with estimated wire loads, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks, and its flicker term makes it good to a few dB.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 7fa9011, on 2026-12-23, on the schematic with estimated wire loads, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is given. The QVCO core is drawn and extracted (signoff/qvco_core.toml), but the macro's benches do not run on the extraction yet: the extracted core tunes 6.5% low, and the band is re-centred first (signoff/pending). The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
 | Row | Limit | Worst figure | Where | View |
 | --- | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner | schematic |
-| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 15.9 MHz | ss_hot | schematic (row is on the extracted core) |
-| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -110.8 dBc/Hz | ff_hot | schematic (row is on the extracted core) |
-| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 88.8 to 91.4 deg | ff_hot, ss_hot | schematic (row is on the extracted core) |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 88.1 to 90.8 deg | tt | schematic |
-| Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ss_hot | schematic |
-| Power-down VDDA current, IREF off | at most 1 uA | 0.30 uA | ff_hot | schematic |
-| Active VDDA power | at most 22 mW | 13.97 mW | tt | schematic |
+| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 13.1 MHz | ss_hot | schematic (row is on the extracted core) |
+| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.5 dBc/Hz | ff_hot | schematic (row is on the extracted core) |
+| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 88.7 to 91.3 deg | ss_hot | schematic (row is on the extracted core) |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 88.3 to 90.2 deg | tt | schematic |
+| I leads Q at the tank nodes of the drawn core alone, Q-leading start | 85 to 95 deg | 91.2 to 92.5 deg | ss_hot | extracted (signoff/qvco_core.toml) |
+| Wake-up, EN to READY with frequency settled | at most 250 ns | 199.6 ns | ss_hot | schematic |
+| Power-down VDDA current, IREF off | at most 1 uA | 0.061 uA | ff_hot | schematic |
+| Active VDDA power | at most 22 mW | 13.93 mW | tt | schematic |
 | Smallest swing at the mixer gates | at least 1.4 Vpp | 1.67 Vpp | ss_hot | schematic |
-| Bias release to tail within 2% | at most 50 ns | 42.8 ns | ss_cold | schematic |
-| Wake-up, stretch | 160 ns | 201.6 ns, missed | ss_hot | schematic |
-| Phase noise, stretch | -112 dBc/Hz | -110.8 dBc/Hz, missed | ff_hot | schematic |
+| Bias release to tail within 2% | at most 50 ns | 41.2 ns | ss_cold | schematic |
+| Wake-up, stretch | 160 ns | 199.6 ns, missed | ss_hot | schematic |
+| Phase noise, stretch | -112 dBc/Hz | -114.5 dBc/Hz | ff_hot | schematic |
+
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.939 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 51.6 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5).
 
 The model, the logic bench and the flow rows are not measured yet. signoff/pending lists them with every other open item, and CI prints it.
 
@@ -79,18 +82,22 @@ Three records are made outside CI, each with the commit and date of its run:
 
 ## Benches
 
-| Bench | Form | Content | CPU a run | Runs in CI |
+| Bench | Form | Content | Wall time a run | Runs in CI |
 | --- | --- | --- | --- | --- |
-| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim | 7.0 min | 4 |
-| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.2 min | 48 |
-| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 2.5 min | 4 |
-| pnoise | command | Bias point, densities from .noise, charge injection at ten sources | 8.2 min | 4 |
-| sleep | deck | Power-down VDDA current and LO levels | 10 s | 4 |
-| bias | deck | Bias release with fast charge, tail current settling | 15 s | 4 |
-| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 15 s | 8 |
+| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 30 min | 4 |
+| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 6.4 min | 48 |
+| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 10.6 min | 4 |
+| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 56 min | 4 |
+| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 34 s | 4 |
+| bias | deck | Bias release with fast charge, tail current settling | 58 s | 4 |
+| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 1.5 min | 8 |
+| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 55 s | 16 |
+| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 2.0 min | 4 |
+| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 15 s | 4 |
 | seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | 1 s | 1 |
+| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 1 to 1.5 min | 4 |
 
-The CPU times are the wall times of single runs at ff_hot in that sign-off run, one thread each, with eight runs at once on the machine. The whole of `.ci/run`, with the planted fault, took 18.6 minutes on 8 cores and 137 CPU minutes.
+The times are the wall times of single runs at ff_hot (damped at tt) in that sign-off run, one thread each, with eight runs at once and a lower-priority record running beside them on an 8-core machine. The whole of `.ci/run`, with both planted faults, took 95 minutes on 8 cores and 674 CPU minutes.
 
 ## Layout of the tree
 
