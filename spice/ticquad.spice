@@ -79,7 +79,7 @@ xrx_en2 en_b en_d VDDD VSSA tq_inv wn=1 wp=2
 xrx_clk REFCLK en_b refclk_g VDDD VSSA tq_clock_gate
 
 * Bank pin receivers on VDDD, so no VDDA gate sees a BANK level
-* The bank switches open while bias_en is low. At power-down the tank common mode
+* The bank switches are open unless bias_en and BIAS_OK are both high. At power-down the tank common mode
 * falls by about 1 V, and an on switch would see its ends pulled 0.2 V below VSSA
 * under a gate at VDDD. The second stage drives the switch gates of both cores,
 * up to 320 um of gate width a bit. The first stage is a NAND with bias_en, so
@@ -90,7 +90,7 @@ xrx_clk REFCLK en_b refclk_g VDDD VSSA tq_clock_gate
 * microseconds. The switches close only once BIAS_OK reports the mirrored
 * reference, when the tail has lifted the tank common mode and the ends with it;
 * closed with bias_en alone, an on switch saw 2.02 V from gate to source at the
-* next wake-up at tt.
+* next wake-up at tt. xbias_up drives the three NOR inputs, 30 um of gate.
 xbias_up bias_en bias_ok bias_up_b VDDD VSSA tq_nand2 wn=2 wp=2
 xrx_bank0a BANK0 bias_en bank0_b VDDD VSSA tq_nand2 wn=0.5 wp=1
 xrx_bank0b bank0_b bias_up_b bank0_d VDDD VSSA tq_nor2 wn=2 wp=8
