@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 980 -6390 0 1 {name=l300 lab=VTAIL}
 C {devices/lab_pin.sym} 980 -6330 0 1 {name=l301 lab=fast_tail}
 C {devices/lab_pin.sym} 940 -6360 0 0 {name=l302 lab=fast_off}
 C {devices/lab_pin.sym} 980 -6360 0 1 {name=l303 lab=VDDA}
-T {pfet half of the VTAIL pass: the port starts at VDDA, where Mtf_n has only VDDD - 0.9 V of gate drive (bias_start 59 ns at VDDA 1.89 V, VDDD 1.71 V, ff 85 C without it); hvt, 9 pA off at ff 85 C} 940 -6315 0 0 0.2 0.2 {}
+T {pfet half of the VTAIL pass: the port starts at VDDA, where Mtf_n has only VDDD - 0.9 V of gate drive (bias_start 59 ns at VDDA 1.89 V, VDDD 1.71 V, ff 85 C without it); 8 um: 47.0 ns there, 51.5 ns with 4 um; hvt, 9 pA off at ff 85 C for 2 um} 940 -6315 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1380 -6360 0 0 {name=Cw_tail_ref gnd=VSSA value=20f m=1}
 C {devices/lab_pin.sym} 1380 -6370 0 1 {name=l277 lab=tail_ref}
 T {estimated wire load} 1360 -6315 0 0 0.2 0.2 {}
@@ -483,10 +483,10 @@ C {devices/lab_pin.sym} 1820 -6390 0 1 {name=l292 lab=VTAIL}
 C {devices/lab_pin.sym} 1820 -6330 0 1 {name=l293 lab=VTAIL}
 C {devices/lab_pin.sym} 1780 -6360 0 0 {name=l294 lab=fast_off}
 C {devices/lab_pin.sym} 1820 -6360 0 1 {name=l295 lab=VSSA}
-T {dummy, takes back the channel charge that Mtf_n leaves on VTAIL; 7 um nulls the tail current step when FAST falls at tt} 1780 -6315 0 0 0.2 0.2 {}
+T {dummy, takes back the channel charge that Mtf_n leaves on VTAIL; 7 um nulled the tail current step when FAST falls at tt before Mtf_p was added, not measured at tt since; with Mtf_p, VTAIL moves +0.8 mV at FAST fall (bias deck, VDDA 1.89 V, VDDD 1.71 V, ff 85 C)} 1780 -6315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 -6870 0 0 {name=Mbf_d W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -6900 0 1 {name=l296 lab=VBP}
 C {devices/lab_pin.sym} 2240 -6840 0 1 {name=l297 lab=VBP}
 C {devices/lab_pin.sym} 2200 -6870 0 0 {name=l298 lab=fast_off}
 C {devices/lab_pin.sym} 2240 -6870 0 1 {name=l299 lab=VSSA}
-T {dummy, takes back the channel charge that Mbf_n leaves on VBP; 3 um nulls the tail current step when FAST falls at tt} 2200 -6825 0 0 0.2 0.2 {}
+T {dummy, takes back the channel charge that Mbf_n leaves on VBP; 3 um nulled the tail current step when FAST falls at tt before Mbf_p was added, not measured at tt since; with Mbf_p, VBP moves -1.1 mV at FAST fall (same run)} 2200 -6825 0 0 0.2 0.2 {}
