@@ -28,7 +28,7 @@ run() {
 mkdir -p "$(dirname "$record")"
 {
   echo "# $kind runs of ticquad, commit $(git describe --always --dirty), $(date -u '+%Y-%m-%d %H:%M UTC'), by make $kind"
-  echo "# On the schematic unless a line says extracted. Every figure and row line is signoff's own output."
+  echo "# The QVCO core is its extraction, the other blocks their schematics. Every figure and row line is signoff's own output."
 
   case $kind in
   crossings)
@@ -45,8 +45,8 @@ mkdir -p "$(dirname "$record")"
     ;;
   mismatch)
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8
-    run build/signoff/mismatch/quad_ends quad --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
-    run build/signoff/mismatch/quad_tt quad --corner tt --samples 64 --at vtune=0,1.8
+    run build/signoff/mismatch/quad_ends quad_units --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
+    run build/signoff/mismatch/quad_tt quad_units --corner tt --samples 64 --at vtune=0,1.8
     ;;
   *)
     echo "records: unknown kind $kind" >&2

@@ -350,13 +350,28 @@ mirror image of the I core. A plot of the drawn core is made by ``make layout-pl
 
 .. image:: qvco_core_layout.png
 
-Estimated wire loads beside the drawn core
-   The extracted core tunes 6.5% below the schematic (2.289 GHz at tt, code 3, VTUNE 0.9 V, in
-   the core bench of signoff/qvco_core.toml, run of 2026-12-23 on this commit), so the macro
-   cannot run on it before the band is re-centred. Until then the macro's benches run the
-   schematic, and the schematic keeps its estimated wire loads (CW capacitors on the tank,
-   source and gate nodes). They carry lvs_ignore, so the LVS netlist of the core leaves them
-   out and compares only drawn devices.
+Band re-centred on the drawn core
+   The extracted core tuned 6.5% below the schematic (2.289 GHz at tt, code 3, VTUNE 0.9 V, in
+   the core bench of signoff/qvco_core.toml), and in the macro's tuning bench at tt every code
+   sat low: code 0 covered 2.350 to 2.508 GHz and code 3 only 2.226 to 2.344 GHz. The wiring
+   adds about 0.58 to 0.61 pF from each tank node (0.23 pF of it across the varactor coupling
+   capacitor, 0.08 pF to the source node), and 0.27 pF from each varactor gate to VTUNE and
+   VSSA, where it also dilutes the varactor's swing. The fixed tank capacitor CF went from
+   14.4 to 6.6 um square, which took 0.33 pF from across each tank, as the frequency ratio
+   asked. The tuning bench (signoff sim at each corner) then gave margins of 13.9 MHz at
+   ss_hot, 24.6 MHz at tt, 18.0 MHz at ff_hot and 8.0 MHz at ss_cold. At ss_cold the band fell
+   between codes 2 and 3, and at ff_hot it sat in the middle of code 5, so CF is now 7.0 um,
+   which moves the band about 5 MHz down and gave 14.7 MHz at ss_cold and 12.6 MHz at ff_hot.
+   The code that covers the band tunes over 125 to 153 MHz on the extraction, against 155 to
+   185 MHz on the schematic, because the wiring at the varactor gates dilutes their swing.
+   The estimated wire loads of the schematic (CW capacitors on the tank, source and gate nodes)
+   are gone, since every bench of the macro now runs the extraction.
+
+Inner nets named in the layout
+   Magic named the inner nets of the extraction after their position (m1_n45300_9268#), so the
+   wake bench's probes of the source, gate, varactor and bank nets and the phase-noise bench's
+   search for its sources by their nets had nothing to find. The layout script labels each
+   of those nets on its metal, without a port, and the extraction keeps the schematic's names.
 
 Varactor well enclosure
    The generator's varactor units enclose their poly heads with only 0.015 um of n-well, and
@@ -382,6 +397,16 @@ Run time of the extracted core
    charge and resistance. The extraction now writes identical parallel devices as one instance
    with m = count. For the varactor this gives exactly the admittance of 140 instances at
    2.44 GHz, and the bench takes 57 to 72 s a corner.
+
+Varactor mismatch in the extraction
+   In the extraction each varactor is one instance with m = 140, and the kit's model divides
+   its mismatch by vm alone, so all 140 units take the draw of one unit, about 12 times the
+   spread of the drawn array. In a signoff sim of the quad bench at tt and VTUNE 0, stopped
+   after nine seeds, I led Q by 85.0 to 104.6 deg. Seed 2 gave 104.6 deg, and 92.4 deg with the same netlist and seed written with
+   vm = 140. The sign-off match refuses vm in a project's extraction, so the quad_units bench
+   rewrites the varactor lines of the netlist that the run simulates from m to vm and runs the
+   quadrature deck, and its row quadrature_mismatch_units stands in for quadrature_mismatch,
+   which stays open as a tool row on signoff/pending.
 
 Magic's device merge
    Merging the fingers with Magic's own ``ext2spice merge`` passed LVS but moved the oscillation

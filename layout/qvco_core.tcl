@@ -63,6 +63,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make [expr {[lsearch $ports $name] + 1}]
 }
 
+# Name an inner net on the box just painted, with the core's suffix, so that
+# the extraction keeps the schematic's net names for the benches' probes
+proc tag {name layer} {
+    global side
+    label $name[expr {$side < 0 ? "i" : "q"}] c $layer
+}
+
 # Set the tank buses on metal 5 and the bias lines on metal 2 under them
 set bus {IP 9.8 IN 4.9 QN -4.9 QP -9.8}
 set line {VTUNE 2.0 VVAR 3.2 BANK2 4.4 bb2 5.6 VBP 6.8 BANK0 -2.0 bb0 -3.2 BANK1 -4.4 bb1 -5.6}
@@ -209,8 +216,10 @@ proc bit {k x0 w l nf dir own_p own_n} {
     strap $xm $nf 0.48 [sources $nf] [expr {$dir * 16.5}] [expr {$dir * 18.0}]
     strap $xm $nf 0.48 [drains $nf] [expr {$dir * 19.0}] [expr {$dir * 20.5}]
     rect m3 [expr {$x0 + $w + 1.8}] [expr {$dir * 16.4}] [expr {$sn + 0.2}] [expr {$dir * 18.1}]
+    tag x$k m3
     rect via2 [expr {$s0 - 0.1}] [expr {$dir * 16.6}] [expr {$sn + 0.1}] [expr {$dir * 17.9}]
     rect m2 [expr {$sn - 1.0}] [expr {$dir * 19.0}] [expr {$x1 - 1.6}] [expr {$dir * 20.5}]
+    tag y$k m2
     stack [expr {$x1 - 2.0}] [expr {$dir * 19.75}] 0.8 1.3 m2 m4
     rect m4 [expr {$x1 - 2.4}] [expr {$dir * 19.1}] [expr {$x1 + 1.0}] [expr {$dir * 20.4}]
 
@@ -282,11 +291,13 @@ proc core {s} {
     stack 66 18.1 0.8 2.4 m2 m4
     stub 66 18.1 $own_p
     rect m3 54.8 22.1 75.0 26.1
+    tag sp m3
     rect via2 63.6 22.8 74.4 25.4
     set xj [gates 69 22 0.48 10 21.1 0.205 1]
     rect m2 [expr {$xj - 0.25}] 15.6 [expr {$xj + 0.25}] 29.9
     stack $xj 21.1 0.5 1.0 m2 m3
     rect m3 [expr {$xj - 0.25}] 20.6 84.0 21.6
+    tag gp m3
 
     # Tie the pfet well to VDDA
     rect m1 63.1 26.9 63.7 27.9
@@ -309,11 +320,13 @@ proc core {s} {
     stack 72 -17.15 0.8 1.3 m2 m4
     stub 72 -17.15 $own_n
     rect m3 54.8 -21.1 74.3 -18.7
+    tag sn m3
     rect via2 63.6 -20.4 74.0 -19.3
     set xj [gates 69 22 0.48 5 -18.5 0.16 1]
     rect m2 [expr {$xj - 0.25}] -38.8 [expr {$xj + 0.25}] -15.5
     stack $xj -18.5 0.5 1.0 m2 m3
     rect m3 [expr {$xj - 0.25}] -19.0 84.0 -18.0
+    tag gn m3
 
     # Tie the nfet substrate ring to the shield
     rect m1 63.3 -15.3 63.9 0.3
@@ -355,6 +368,7 @@ proc core {s} {
             rect m4 [expr {$x - 12}] [expr {$dir * 39.9}] [expr {$x + 9}] [expr {$dir * 41.5}]
         }
         rect m3 111.0 [expr {$dir * 15.0}] 167.0 [expr {$dir * 66.4}]
+        tag [expr {$dir > 0 ? "va" : "vb"}] m3
 
         # Place 140 units of 5 x 0.18 in 20 columns and 7 rows.
         # The generator's unit wells enclose the poly heads by too little
@@ -402,9 +416,9 @@ proc core {s} {
     stack 169.5 3.2 0.6 0.5 m2 m3
 
     # Place the fixed tank capacitor
-    mim 14.4 14.4 180.13 22.4
-    plate_stub 14.4 180.13 22.4 $own_p
-    strip_stub 14.4 14.4 180.13 22.4 $own_n
+    mim 7.0 7.0 180.13 18.7
+    plate_stub 7.0 180.13 18.7 $own_p
+    strip_stub 7.0 7.0 180.13 18.7 $own_n
 
     # Place the bank, bit 2 above the band and bits 0 and 1 below
     bit 2 191.0 20 20 34 1 $own_p $own_n
@@ -490,7 +504,9 @@ rect m3 3.95 17.0 4.45 83.5
 # Draw the bias lines, the VSSA shield and the supply rails
 foreach {net y} $line {
     rect m2 -$edge [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
-    if {![string match bb* $net]} {
+    if {[string match bb* $net]} {
+        label $net c m2
+    } else {
         pin $net m2 -$edge [expr {$y - 0.25}] [expr {2.0 - $edge}] [expr {$y + 0.25}]
     }
 }

@@ -30,7 +30,7 @@ layout: $(CORE_LVS)
 $(CORE_LVS): xschem/qvco_core.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
 	  -o $(@D) -N qvco_core.spice $<
 	@test -s $@
 

@@ -154,10 +154,10 @@ C {devices/lab_pin.sym} 1180 -180 0 1 {name=p156 lab=vbi}
 C {devices/lab_pin.sym} 1180 -120 0 1 {name=p157 lab=VTUNE}
 C {devices/lab_pin.sym} 1140 -130 0 0 {name=p158 lab=VSSA}
 T {L=0.18 for varactor Q near 12, 140 units per node. The symbol also writes m=VM, which ngspice applies on top of the model's own vm, so the format is set here without it} 1020 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -150 0 0 {name=CFI model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -150 0 0 {name=CFI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -180 0 1 {name=p159 lab=IP}
 C {devices/lab_pin.sym} 1300 -120 0 1 {name=p160 lab=IN}
-T {fixed tank capacitance: centres code 3.5 at 2.44 GHz} 1280 -100 0 0 0.2 0.2 {}
+T {fixed tank capacitance: with the drawn core's wiring, about 0.3 pF across each tank, it puts 2.44 GHz between codes 3 and 4 at tt} 1280 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CB0AI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 1 {name=p161 lab=IP}
 C {devices/lab_pin.sym} 0 130 0 1 {name=p162 lab=x0i}
@@ -217,19 +217,6 @@ C {devices/lab_pin.sym} 1360 70 0 1 {name=p200 lab=y2i}
 C {devices/lab_pin.sym} 1360 130 0 1 {name=p201 lab=bb2}
 C {devices/lab_pin.sym} 1340 100 0 0 {name=p202 lab=VSSA}
 T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VVAR when off} 500 160 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 -450 0 0 {name=CWAI gnd=VSSA value=30f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1500 -460 0 1 {name=p203 lab=IP}
-C {devices/parax_cap.sym} 1560 -450 0 0 {name=CWBI gnd=VSSA value=30f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1560 -460 0 1 {name=p204 lab=IN}
-C {devices/parax_cap.sym} 1620 -450 0 0 {name=CWSPI gnd=VSSA value=20f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1620 -460 0 1 {name=p205 lab=spi}
-C {devices/parax_cap.sym} 1680 -450 0 0 {name=CWSNI gnd=VSSA value=20f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1680 -460 0 1 {name=p206 lab=sni}
-C {devices/parax_cap.sym} 1740 -450 0 0 {name=CWGPI gnd=VSSA value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1740 -460 0 1 {name=p207 lab=gpi}
-C {devices/parax_cap.sym} 1800 -450 0 0 {name=CWGNI gnd=VSSA value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1800 -460 0 1 {name=p208 lab=gni}
-T {estimated wire loads of the schematic view, left out of LVS (lvs_ignore), where the extraction stands for them} 1500 -500 0 0 0.2 0.2 {}
 T {20 k switch-end bias: an off branch keeps a Q of 60 or more} 260 40 0 0 0.2 0.2 {}
 T {C2 sees the tail drain, C1 the tank} 760 -400 0 0 0.2 0.2 {}
 T {the B-side pair mirrors the A side} 760 -100 0 0 0.2 0.2 {}
@@ -324,10 +311,10 @@ C {devices/lab_pin.sym} 1180 1220 0 1 {name=p356 lab=vbq}
 C {devices/lab_pin.sym} 1180 1280 0 1 {name=p357 lab=VTUNE}
 C {devices/lab_pin.sym} 1140 1270 0 0 {name=p358 lab=VSSA}
 T {L=0.18 for varactor Q near 12, 140 units per node. The symbol also writes m=VM, which ngspice applies on top of the model's own vm, so the format is set here without it} 1020 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1250 0 0 {name=CFQ model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1250 0 0 {name=CFQ model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1220 0 1 {name=p359 lab=QP}
 C {devices/lab_pin.sym} 1300 1280 0 1 {name=p360 lab=QN}
-T {fixed tank capacitance: centres code 3.5 at 2.44 GHz} 1280 1300 0 0 0.2 0.2 {}
+T {fixed tank capacitance: with the drawn core's wiring, about 0.3 pF across each tank, it puts 2.44 GHz between codes 3 and 4 at tt} 1280 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CB0AQ model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=p361 lab=QP}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=p362 lab=x0q}
@@ -387,19 +374,6 @@ C {devices/lab_pin.sym} 1360 1470 0 1 {name=p400 lab=y2q}
 C {devices/lab_pin.sym} 1360 1530 0 1 {name=p401 lab=bb2}
 C {devices/lab_pin.sym} 1340 1500 0 0 {name=p402 lab=VSSA}
 T {bits 1 and 2 are 2x and 4x the LSB in area and switch width; switch ends sit at VVAR when off} 500 1560 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 950 0 0 {name=CWAQ gnd=VSSA value=30f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1500 940 0 1 {name=p403 lab=QP}
-C {devices/parax_cap.sym} 1560 950 0 0 {name=CWBQ gnd=VSSA value=30f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1560 940 0 1 {name=p404 lab=QN}
-C {devices/parax_cap.sym} 1620 950 0 0 {name=CWSPQ gnd=VSSA value=20f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1620 940 0 1 {name=p405 lab=spq}
-C {devices/parax_cap.sym} 1680 950 0 0 {name=CWSNQ gnd=VSSA value=20f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1680 940 0 1 {name=p406 lab=snq}
-C {devices/parax_cap.sym} 1740 950 0 0 {name=CWGPQ gnd=VSSA value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1740 940 0 1 {name=p407 lab=gpq}
-C {devices/parax_cap.sym} 1800 950 0 0 {name=CWGNQ gnd=VSSA value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1800 940 0 1 {name=p408 lab=gnq}
-T {estimated wire loads of the schematic view, left out of LVS (lvs_ignore), where the extraction stands for them} 1500 900 0 0 0.2 0.2 {}
 T {20 k switch-end bias: an off branch keeps a Q of 60 or more} 260 1440 0 0 0.2 0.2 {}
 T {C2 sees the tail drain, C1 the tank} 760 1000 0 0 0.2 0.2 {}
 T {the B-side pair mirrors the A side} 760 1300 0 0 0.2 0.2 {}

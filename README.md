@@ -75,7 +75,7 @@ Run the tests:
 Three records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
-- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure. Its record of 2026-12-23 (commit e0aa77f) holds the wake part, 176.6 to 199.6 ns over the 8 seeds with function 1 in each; the quadrature parts were stopped before they finished, as signoff/pending says.
+- `make mismatch` runs quad_units over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure. Its record of 2026-12-23 (commit e0aa77f) holds the wake part, 176.6 to 199.6 ns over the 8 seeds with function 1 in each; the quadrature parts were stopped before they finished, as signoff/pending says.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
 `CORES=N` limits the first two to N cores.
