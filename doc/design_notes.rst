@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while the first circuit was built, with its cause and its fix.
-The figures come from single ngspice runs at the corner named, on the schematic.
+The figures come from single ngspice runs at the corner named, on the schematic, except in the
+notes under Layout, which name the extracted core and their runs.
 
 QVCO core
 ---------
@@ -362,6 +363,7 @@ Band re-centred on the drawn core
    ss_hot, 24.6 MHz at tt, 18.0 MHz at ff_hot and 8.0 MHz at ss_cold. At ss_cold the band fell
    between codes 2 and 3, and at ff_hot it sat in the middle of code 5, so CF is now 7.0 um,
    which moves the band about 5 MHz down and gave 14.7 MHz at ss_cold and 12.6 MHz at ff_hot.
+   The CI run of commit 3534810 gave 12.6 to 21.4 MHz over the four corners.
    The code that covers the band tunes over 125 to 153 MHz on the extraction, against 155 to
    185 MHz on the schematic, because the wiring at the varactor gates dilutes their swing.
    The estimated wire loads of the schematic (CW capacitors on the tank, source and gate nodes)

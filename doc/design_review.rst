@@ -7,7 +7,8 @@ the table gives its severity, the fix that is in the design, and the test or run
 with the result it gave. Rows 1 to 18 give the results of the ``signoff run
 signoff/ticquad.toml`` inside ``.ci/run`` on a clean clone of commit 3fc1cd6, on 2026-12-22, and
 rows 19 to 26, the repairs found when the first circuit was read, those of the same run on commit
-7fa9011, on 2026-12-23, on the schematic, unless another run is named.
+7fa9011, on 2026-12-23, on the schematic, unless another run is named. The macro's benches
+have run on the extracted core since commit 3534810, and the README gives that run's figures.
 
 .. list-table::
    :header-rows: 1

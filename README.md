@@ -18,25 +18,28 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 7fa9011, on 2026-12-23, on the schematic with estimated wire loads, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is given. The QVCO core is drawn and extracted (signoff/qvco_core.toml), but the macro's benches do not run on the extraction yet: the extracted core tunes 6.5% low, and the band is re-centred first (signoff/pending). The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 3534810, on 2026-12-23, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
-| Row | Limit | Worst figure | Where | View |
-| --- | --- | --- | --- | --- |
-| Function of the whole macro | 1 | 1 | every corner | schematic |
-| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 13.1 MHz | ss_hot | schematic (row is on the extracted core) |
-| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.5 dBc/Hz | ff_hot | schematic (row is on the extracted core) |
-| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 88.7 to 91.3 deg | ss_hot | schematic (row is on the extracted core) |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 88.3 to 90.2 deg | tt | schematic |
-| I leads Q at the tank nodes of the drawn core alone, Q-leading start | 85 to 95 deg | 91.2 to 92.5 deg | ss_hot | extracted (signoff/qvco_core.toml) |
-| Wake-up, EN to READY with frequency settled | at most 250 ns | 199.6 ns | ss_hot | schematic |
-| Power-down VDDA current, IREF off | at most 1 uA | 0.061 uA | ff_hot | schematic |
-| Active VDDA power | at most 22 mW | 13.93 mW | tt | schematic |
-| Smallest swing at the mixer gates | at least 1.4 Vpp | 1.67 Vpp | ss_hot | schematic |
-| Bias release to tail within 2% | at most 50 ns | 41.2 ns | ss_cold | schematic |
-| Wake-up, stretch | 160 ns | 199.6 ns, missed | ss_hot | schematic |
-| Phase noise, stretch | -112 dBc/Hz | -114.5 dBc/Hz | ff_hot | schematic |
+| Row | Limit | Worst figure | Where |
+| --- | --- | --- | --- |
+| Function of the whole macro | 1 | 1 | every corner |
+| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 12.6 MHz | ff_hot |
+| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.6 dBc/Hz | ff_hot |
+| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.9 to 93.0 deg | ss_hot |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 83.4 to 104.7 deg, open (see below) | tt |
+| The same, with the varactor units counted for mismatch (quad_units) | 85 to 95 deg | 90.7 to 93.3 deg | tt |
+| I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.6 to 92.8 deg | ss_hot |
+| Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ff_hot |
+| Power-down VDDA current, IREF off | at most 1 uA | 0.062 uA | ff_hot |
+| Active VDDA power | at most 22 mW | 13.98 mW | tt |
+| Smallest swing at the mixer gates | at least 1.4 Vpp | 1.68 Vpp | ss_hot |
+| Bias release to tail within 2% | at most 50 ns | 43.3 ns | ss_cold |
+| Wake-up, stretch | 160 ns | 201.6 ns, missed | ff_hot |
+| Phase noise, stretch | -112 dBc/Hz | -114.6 dBc/Hz | ff_hot |
 
-Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.939 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 51.6 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5).
+The quadrature_mismatch row stays open. The extraction writes each varactor's 140 units as one instance with m = 140, the only multiplier that the sign-off match of an extraction accepts, and the kit's varactor model then gives all 140 units the mismatch draw of one unit. The quad_units bench runs the same deck with the varactors written with vm = 140, which spreads the draw over the units, and its row stands in. signoff/pending gives the seed that shows the difference.
+
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
 
 The model, the logic bench and the flow rows are not measured yet. signoff/pending lists them with every other open item, and CI prints it.
 
@@ -54,7 +57,7 @@ The model, the logic bench and the flow rows are not measured yet. signoff/pendi
 | BANK0 to BANK2 | input | Static capacitor bank code |
 | LO_IP, LO_IN, LO_QP, LO_QN | output | Mixer gate drives, held low in power-down |
 
-You select the bank code that covers the band at your corner. The benches find it the same way, from the frequency at three settings: code 7 and code 0 at VTUNE 0, and code 0 at 1.8 V. At the four corners the code with the widest margin was 2 (ss_cold, ss_hot), 3 (tt) and 5 (ff_hot).
+You select the bank code that covers the band at your corner. The benches find it the same way, from the frequency at three settings: code 7 and code 0 at VTUNE 0, and code 0 at 1.8 V. At the four corners the code with the widest margin was 2 (ss_cold, ss_hot), 4 (tt) and 5 (ff_hot).
 
 ## Using the project
 
@@ -68,14 +71,14 @@ Run the tests:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/: ticquad.toml, the whole macro on transistors, and qvco_core.toml, the drawn QVCO core alone with its DRC, LVS, extraction and quadrature row. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, the runs end SIGNOFF OPEN. `.ci/run` installs what CI uses, builds everything, runs the tests and the sign-off and prints signoff/pending.
+`make signoff` runs `signoff run` on every configuration in signoff/: ticquad.toml, the whole macro on transistors with the QVCO core extracted, and qvco_core.toml, the drawn QVCO core alone with its DRC, LVS, extraction and quadrature row. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, the runs end SIGNOFF OPEN. `.ci/run` installs what CI uses, builds everything, runs the tests and the sign-off and prints signoff/pending.
 
-`make layout` draws the QVCO core with Magic from the kit's device generators (layout/qvco_core.tcl) into build/layout/qvco_core.gds, writes its LVS netlist and its extraction with wiring capacitance. `make layout-plot` renders doc/qvco_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE).
+`make layout` draws the QVCO core with Magic from the kit's device generators (layout/qvco_core.tcl) into build/layout/qvco_core.gds, writes its LVS netlist and its extraction with wiring capacitance, which every bench of the macro simulates. The layout labels the inner nets that the benches probe, so the extraction keeps the schematic's net names. `make layout-plot` renders doc/qvco_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE).
 
 Three records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
-- `make mismatch` runs quad_units over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure. Its record of 2026-12-23 (commit e0aa77f) holds the wake part, 176.6 to 199.6 ns over the 8 seeds with function 1 in each; the quadrature parts were stopped before they finished, as signoff/pending says.
+- `make mismatch` runs quad_units over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure. Its record of 2026-12-23 (commit e0aa77f, with the core on its schematic) holds the wake part, 176.6 to 199.6 ns over the 8 seeds with function 1 in each. The quadrature parts were stopped before they finished and have not been run on the extracted core, as signoff/pending says.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
 `CORES=N` limits the first two to N cores.
@@ -84,20 +87,21 @@ Three records are made outside CI, each with the commit and date of its run:
 
 | Bench | Form | Content | Wall time a run | Runs in CI |
 | --- | --- | --- | --- | --- |
-| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 30 min | 4 |
-| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 6.4 min | 48 |
-| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 10.6 min | 4 |
-| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 56 min | 4 |
-| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 34 s | 4 |
-| bias | deck | Bias release with fast charge, tail current settling | 58 s | 4 |
-| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 1.5 min | 8 |
-| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 55 s | 16 |
-| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 2.0 min | 4 |
-| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 15 s | 4 |
+| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 33 min | 4 |
+| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 5.2 min | 48 |
+| quad_units | command | The quad deck with the core's varactors written with vm, over the mismatch sample | 4.1 min (tt) | 32 |
+| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 12.5 min | 4 |
+| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 55 min | 4 |
+| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 26 s | 4 |
+| bias | deck | Bias release with fast charge, tail current settling | 38 s | 4 |
+| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 1.0 min | 8 |
+| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 1.0 min | 16 |
+| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 1.6 min | 4 |
+| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 9 s | 4 |
 | seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | 1 s | 1 |
-| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 1 to 1.5 min | 4 |
+| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 1.1 min | 4 |
 
-The times are the wall times of single runs at ff_hot (damped at tt) in that sign-off run, one thread each, with eight runs at once and a lower-priority record running beside them on an 8-core machine. The whole of `.ci/run`, with both planted faults, took 95 minutes on 8 cores and 674 CPU minutes.
+The times are the wall times of single runs at ff_hot (damped and quad_units at tt) in that sign-off run, one thread each, with eight runs at once on an 8-core machine, while the README's two commands ran beside them on the same clone. The whole of `.ci/run`, with both planted faults, took 111 minutes on 8 cores and 797 CPU minutes.
 
 ## Layout of the tree
 
