@@ -403,9 +403,9 @@ Run time of the extracted core
 Varactor mismatch in the extraction
    In the extraction each varactor is one instance with m = 140, and the kit's model divides
    its mismatch by vm alone, so all 140 units take the draw of one unit, about 12 times the
-   spread of the drawn array. In a signoff sim of the quad bench at tt and VTUNE 0, stopped
-   after nine seeds, I led Q by 85.0 to 104.6 deg. Seed 2 gave 104.6 deg, and 92.4 deg with the same netlist and seed written with
-   vm = 140. The sign-off match refuses vm in a project's extraction, so the quad_units bench
+   spread of the drawn array. In a signoff sim of the quad bench at tt and VTUNE 0, with CF at
+   6.6 um and stopped after nine seeds, I led Q by 85.0 to 104.6 deg. Seed 2 gave 104.6 deg, and
+   92.4 deg with the same netlist and seed written with vm = 140. The sign-off match refuses vm in a project's extraction, so the quad_units bench
    rewrites the varactor lines of the netlist that the run simulates from m to vm and runs the
    quadrature deck, and its row quadrature_mismatch_units stands in for quadrature_mismatch,
    which stays open as a tool row on signoff/pending.
