@@ -157,7 +157,7 @@ T {L=0.18 for varactor Q near 12, 140 units per node. The symbol also writes m=V
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -150 0 0 {name=CFI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -180 0 1 {name=p159 lab=IP}
 C {devices/lab_pin.sym} 1300 -120 0 1 {name=p160 lab=IN}
-T {fixed tank capacitance: with the drawn core's wiring, about 0.3 pF across each tank, it puts 2.44 GHz between codes 3 and 4 at tt} 1280 -100 0 0 0.2 0.2 {}
+T {fixed tank capacitance: sized with the drawn core's wiring, about 0.3 pF across each tank, so that the two smallest tuning margins (ss_cold in code 2, ff_hot in code 5) are about equal} 1280 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CB0AI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 1 {name=p161 lab=IP}
 C {devices/lab_pin.sym} 0 130 0 1 {name=p162 lab=x0i}
@@ -314,7 +314,7 @@ T {L=0.18 for varactor Q near 12, 140 units per node. The symbol also writes m=V
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1250 0 0 {name=CFQ model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1220 0 1 {name=p359 lab=QP}
 C {devices/lab_pin.sym} 1300 1280 0 1 {name=p360 lab=QN}
-T {fixed tank capacitance: with the drawn core's wiring, about 0.3 pF across each tank, it puts 2.44 GHz between codes 3 and 4 at tt} 1280 1300 0 0 0.2 0.2 {}
+T {fixed tank capacitance: sized with the drawn core's wiring, about 0.3 pF across each tank, so that the two smallest tuning margins (ss_cold in code 2, ff_hot in code 5) are about equal} 1280 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CB0AQ model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=p361 lab=QP}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=p362 lab=x0q}
