@@ -24,10 +24,12 @@ run() {
   [ "$code" -eq 0 ] || status=1
 }
 
-# Name the run that makes the record
+# Name the run that makes the record, before tee opens it: the record is a
+# tracked file, so once it is truncated the tree would read as dirty
+commit=$(git describe --always --dirty)
 mkdir -p "$(dirname "$record")"
 {
-  echo "# $kind runs of ticquad, commit $(git describe --always --dirty), $(date -u '+%Y-%m-%d %H:%M UTC'), by make $kind"
+  echo "# $kind runs of ticquad, commit $commit, $(date -u '+%Y-%m-%d %H:%M UTC'), by make $kind"
   echo "# The QVCO core is its extraction, the other blocks their schematics. Every figure and row line is signoff's own output."
 
   case $kind in
