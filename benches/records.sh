@@ -48,8 +48,8 @@ mkdir -p "$(dirname "$record")"
     ;;
   mismatch)
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8
-    run build/signoff/mismatch/quad_ends quad_units --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
-    run build/signoff/mismatch/quad_tt quad_units --corner tt --samples 64 --at vtune=0,1.8
+    run build/signoff/mismatch/quad_ends quad --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
+    run build/signoff/mismatch/quad_tt quad --corner tt --samples 64 --at vtune=0,1.8
     ;;
   mismatch-wake)
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8

@@ -90,6 +90,11 @@ Operating point of the macro
 Time step at the comparator clock
    At the default reltol of 1e-3 the transient stopped at the first comparator clock edge with
    "timestep too small" on a varactor node. The macro decks run at reltol 1e-4 or tighter.
+   A reltol of 3e-4 would cut a quadrature run by about a third (88 s against 129 s of CPU for
+   the ff_hot deck at VTUNE 0.9 V, run by hand outside signoff, with the lead within 0.003 deg),
+   but the bank search at ss_hot then stopped with "timestep too small" at the 40 ns search
+   kick, on the BANK2 source (signoff sim of the quad bench at ss_hot, 2026-12-23, all three
+   VTUNE points), so the decks stay at 1e-4.
 
 Start-up set by the bias release, not by the kick
    The wake bench kicks the tank with sqrt(kT C) charge once the tail is within 2%, 45 ns after
@@ -405,10 +410,18 @@ Varactor mismatch in the extraction
    its mismatch by vm alone, so all 140 units take the draw of one unit, about 12 times the
    spread of the drawn array. In a signoff sim of the quad bench at tt and VTUNE 0, with CF at
    6.6 um and stopped after nine seeds, I led Q by 85.0 to 104.6 deg. Seed 2 gave 104.6 deg, and
-   92.4 deg with the same netlist and seed written with vm = 140. The sign-off match refuses vm in a project's extraction, so the quad_units bench
-   rewrites the varactor lines of the netlist that the run simulates from m to vm and runs the
-   quadrature deck, and its row quadrature_mismatch_units stands in for quadrature_mismatch,
-   which stays open as a tool row on signoff/pending.
+   92.4 deg with the same netlist and seed written with vm = 140. The sign-off match counts
+   only m as a multiplier, and refused an extraction with vm = 140 against the LVS netlist's
+   m = 140 as one 5 um unit against 700 um, so for a while a bench of the project's own
+   (quad_units) rewrote the varactor lines of the simulated netlist from m to vm and stood in
+   for the row. layout/extract.tcl now writes a second extraction with vm = count on the
+   varactors, and make writes the LVS netlist the same way (build/lvs/qvco_core.units.spice),
+   so the two match one for one; the macro's benches simulate that pair, and the drawn core's
+   own sign-off keeps the m form for netgen and the extraction match. The quad bench on the
+   pair gave the leads of quad_units for the same seeds, 91.025 and 92.877 deg for samples 1
+   and 2 at tt and VTUNE 0 (signoff sim, 2026-12-23), against 91.0251 and 92.8776 deg in
+   runs/mismatch.txt (commit a0df814), so quad_units and its row were removed and
+   quadrature_mismatch is judged on the quad bench itself.
 
 Magic's device merge
    Merging the fingers with Magic's own ``ext2spice merge`` passed LVS but moved the oscillation

@@ -20,13 +20,16 @@ ext2spice -o qvco_core.ext.spice
 # fingers of either orientation, and changed the oscillation, so it is not used.
 # MOS fingers also get mult = count, which the kit's models take as the unit
 # count of their mismatch, as the schematic symbols write it. The varactor's
-# unit count for mismatch is its vm, which the sign-off match of an
-# extraction does not accept, so its 140 units share one mismatch draw here.
+# unit count for mismatch is its vm, not m, so a second file writes each
+# varactor with vm = count, in which the 140 units spread their mismatch as
+# the schematic's VM does; the macro's benches simulate that file, against
+# the LVS netlist written the same way (mk/layout.mk).
 set file [open qvco_core.ext.spice]
 set lines [split [read $file] "\n"]
 close $file
 set groups [dict create]
 set kept {}
+set units {}
 foreach line $lines {
     if {[regexp {^X\S+ (.* sky130_fd_pr__(cap_var_lvt|[np]fet_01v8) .*)$} $line -> device]} {
         dict incr groups $device
@@ -35,17 +38,24 @@ foreach line $lines {
         dict for {device count} $groups {
             if {[string match "*fet_01v8*" $device]} {
                 lappend kept "XM[incr n] $device mult=$count m=$count"
+                lappend units "XM$n $device mult=$count m=$count"
             } else {
                 lappend kept "XM[incr n] $device m=$count"
+                lappend units "XM$n $device vm=$count"
             }
         }
         lappend kept $line
+        lappend units $line
     } else {
         lappend kept $line
+        lappend units $line
     }
 }
 set file [open qvco_core.pex.spice w]
 puts $file [join $kept "\n"]
+close $file
+set file [open qvco_core.units.pex.spice w]
+puts $file [join $units "\n"]
 close $file
 puts "extract: [tcl::mathop::+ {*}[dict values $groups]] devices as [dict size $groups] instances"
 quit -noprompt

@@ -36,9 +36,23 @@ $(CORE_LVS): xschem/qvco_core.sch
 
 # Extracted netlist with wiring capacitance, the one the core's bench simulates
 $(CORE_PEX): $(CORE_GDS) layout/extract.tcl
-	@rm -f $@
+	@rm -f $@ $(CORE_PEX_UNITS)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null
 	@test -s $@ || { echo "layout: no $@" >&2; exit 1; }
+
+# The same extraction and LVS netlist with each varactor's units as its model's vm,
+# which spreads the mismatch over the units; the macro's benches simulate this pair
+CORE_PEX_UNITS := build/layout/qvco_core.units.pex.spice
+CORE_LVS_UNITS := build/lvs/qvco_core.units.spice
+
+layout: $(CORE_PEX_UNITS) $(CORE_LVS_UNITS)
+
+$(CORE_PEX_UNITS): $(CORE_PEX)
+	@test -s $@ || { echo "layout: no $@" >&2; exit 1; }
+
+$(CORE_LVS_UNITS): $(CORE_LVS)
+	sed -E '/sky130_fd_pr__cap_var/ s/ m=([0-9]+)/ vm=\1/' $< > $@
+	@test "$$(grep -c ' vm=' $@)" = "$$(grep -c sky130_fd_pr__cap_var $@)" || { echo "layout: a varactor of $@ has no vm" >&2; exit 1; }
 
 # Layout plot for the documents, committed; needs Python with the klayout module
 layout-plot: $(CORE_GDS)

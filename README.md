@@ -26,8 +26,7 @@ Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci
 | Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 12.6 MHz | ff_hot |
 | Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.6 dBc/Hz | ff_hot |
 | I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.9 to 93.0 deg | ss_hot |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 83.4 to 104.7 deg, open (see below) | tt |
-| The same, with the varactor units counted for mismatch (quad_units) | 85 to 95 deg | 90.7 to 93.3 deg | tt |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.3 deg (quad_units, see below) | tt |
 | I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.6 to 92.8 deg | ss_hot |
 | Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ff_hot |
 | Power-down VDDA current, IREF off | at most 1 uA | 0.062 uA | ff_hot |
@@ -37,7 +36,7 @@ Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci
 | Wake-up, stretch | 160 ns | 201.6 ns, missed | ff_hot |
 | Phase noise, stretch | -112 dBc/Hz | -114.6 dBc/Hz | ff_hot |
 
-The quadrature_mismatch row stays open. The extraction writes each varactor's 140 units as one instance with m = 140, the only multiplier that the sign-off match of an extraction accepts, and the kit's varactor model then gives all 140 units the mismatch draw of one unit. The quad_units bench runs the same deck with the varactors written with vm = 140, which spreads the draw over the units, and its row stands in. signoff/pending gives the seed that shows the difference.
+The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). In the run of 3534810 the extraction still wrote m = 140, which gives all 140 units the draw of one unit, and the quadrature_mismatch row read 83.4 to 104.7 deg; the figure in the table is that run's quad_units bench, the same deck with vm = 140 written by the bench, which gives the quad bench's leads on the new extraction to 0.001 deg (design notes, Layout).
 
 Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
 
@@ -78,7 +77,7 @@ Run the tests:
 Three records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
-- `make mismatch` runs quad_units over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-23 (commit a0df814): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot, with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.79 deg; the smallest swing at the mixer gates 1.673 Vpp (ss_cold); wake 176.63 ns in all 8 seeds at ss_hot, with function 1 in each. The wake_sigma row was not measured, so the run exits 1, as signoff/pending says: READY rises on a REFCLK edge, all 8 seeds settled before the same edge, and signoff takes their sigma of 0.002 ns for a figure without its unit's prefix.
+- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-23 (commit a0df814, made with quad_units, the quad deck with vm = 140 written by the bench, which the extraction now writes itself): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot, with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.79 deg; the smallest swing at the mixer gates 1.673 Vpp (ss_cold); wake 176.63 ns in all 8 seeds at ss_hot, with function 1 in each. The wake_sigma row was not measured, so the run exits 1, as signoff/pending says: READY rises on a REFCLK edge, all 8 seeds settled before the same edge, and signoff takes their sigma of 0.002 ns for a figure without its unit's prefix.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
 `CORES=N` limits the first two to N cores.
@@ -89,7 +88,6 @@ Three records are made outside CI, each with the commit and date of its run:
 | --- | --- | --- | --- | --- |
 | wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 33 min | 4 |
 | quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 5.2 min | 48 |
-| quad_units | command | The quad deck with the core's varactors written with vm, over the mismatch sample | 4.1 min (tt) | 32 |
 | tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 12.5 min | 4 |
 | pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 55 min | 4 |
 | sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 26 s | 4 |
@@ -101,7 +99,7 @@ Three records are made outside CI, each with the commit and date of its run:
 | seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | 1 s | 1 |
 | core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 1.1 min | 4 |
 
-The times are the wall times of single runs at ff_hot (damped and quad_units at tt) in that sign-off run, one thread each, with eight runs at once on an 8-core machine, while the README's two commands ran beside them on the same clone. The whole of `.ci/run`, with both planted faults, took 111 minutes on 8 cores and 797 CPU minutes.
+The times are the wall times of single runs at ff_hot (damped at tt) in that sign-off run, one thread each, with eight runs at once on an 8-core machine, while the README's two commands ran beside them on the same clone. The whole of `.ci/run`, with both planted faults, took 111 minutes on 8 cores and 797 CPU minutes.
 
 ## Layout of the tree
 
