@@ -175,6 +175,22 @@ Device voltages found by their nets
    simulated. The extracted core renumbers its devices but keeps the schematic's net names, so
    the same bench serves both. A device with a net that the bench does not probe fails the run.
 
+CI time
+   The CI run of 6d210d2 did not finish within its two hours: the macro's sign-off took 6610 s,
+   and the planted coupling fault, which reran the twelve quadrature runs of the macro, was cut
+   off. With the core extracted, a quadrature run of the macro takes about 5 minutes and a
+   phase noise run about 55, eight runs at once, and the 32 runs of the quad_units stand-in
+   repeated those of quadrature_mismatch. The macro's benches now simulate an extraction in
+   which the varactors spread their mismatch (Layout, varactor mismatch in the extraction), so
+   quad_units is gone; the coupling fault is judged on the drawn core's own bench, whose runs
+   take about a minute; and .ci/run signs off the drawn core beside the macro. Two further cuts
+   were tried and left out: reltol 3e-4 (Time step at the comparator clock), and a quadrature
+   window of 60 to 74.5 ns in place of 80 to 99.5 ns, which read up to 0.34 deg lower at
+   ss_cold, where the lock is still settling (the same runs measured over both windows,
+   signoff sim of the quad bench at ss_cold and ff_hot, 2026-12-23). The four phase noise runs
+   alone take about 220 CPU minutes, so CI stays well above the 30 minutes that the
+   specification aims at until that bench is shortened.
+
 Wake-up sequencer
 -----------------
 
