@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+# Magic's kit startup file finds the technology through the environment
+export PDK_ROOT PDK
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
