@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling crossings mismatch mismatch-wake clean
+.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling crossings mismatch clean
 
 all: netlist cosim venv
 
@@ -69,10 +69,6 @@ crossings: all
 # Quadrature over 64 seeds at tt and 16 at the slow and fast corners, wake over 8 at ss_hot
 mismatch: all
 	bash benches/records.sh mismatch runs/mismatch.txt $(CORES)
-
-# The wake part of the mismatch record alone
-mismatch-wake: all
-	bash benches/records.sh mismatch-wake runs/mismatch_wake.txt $(CORES)
 
 clean:
 	rm -rf build

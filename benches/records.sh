@@ -1,13 +1,12 @@
 #!/usr/bin/env bash
 # Recorded runs outside CI
-# Usage: benches/records.sh crossings|mismatch|mismatch-wake RECORD [CORES]
+# Usage: benches/records.sh crossings|mismatch RECORD [CORES]
 set -uo pipefail
 
 kind=$1
 record=$2
 cores=${3:-$(nproc)}
-# mismatch-wake reruns the wake part of the mismatch record alone
-config=signoff/offline/${kind%-wake}.toml
+config=signoff/offline/$kind.toml
 status=0
 
 # Run one signoff sim and keep all it prints
@@ -50,9 +49,6 @@ mkdir -p "$(dirname "$record")"
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8
     run build/signoff/mismatch/quad_ends quad --corner ss_cold,ff_hot --samples 16 --at vtune=0,1.8
     run build/signoff/mismatch/quad_tt quad --corner tt --samples 64 --at vtune=0,1.8
-    ;;
-  mismatch-wake)
-    run build/signoff/mismatch/wake wake --corner ss_hot --samples 8
     ;;
   *)
     echo "records: unknown kind $kind" >&2

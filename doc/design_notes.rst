@@ -439,6 +439,18 @@ Varactor mismatch in the extraction
    runs/mismatch.txt (commit a0df814), so quad_units and its row were removed and
    quadrature_mismatch is judged on the quad bench itself.
 
+Varactor terminal capacitance under vm
+   The kit's varactor model scales its charge and gate resistance by vm, but not its two
+   0.15 fF capacitors from each terminal to the substrate, so one instance with vm = 140
+   carries 0.15 fF where 140 units, or m = 140, carry 21 fF. In the CI run of 518074d, the
+   first on the vm extraction, the tuning margin read 17.9 MHz at ff_hot against 12.6 MHz in
+   the CI run of 3534810 on the m form. The schematic, written with VM = 140, lacks the same
+   21 fF at each varactor's gate node, and so did quad_units and the mismatch record made
+   with it at a0df814. The vm extraction now adds the other 139 units' 20.85 fF at each
+   terminal as a capacitor. With them the quad bench at ss_hot gave the leads and swing of the
+   m form to the last digit printed (92.907, 92.736 and 92.975 deg at VTUNE 0, 0.9 and 1.8 V,
+   1.6335 V), and the tuning margin at ff_hot read 12.58 MHz (signoff sim, 2026-12-24).
+
 Magic's device merge
    Merging the fingers with Magic's own ``ext2spice merge`` passed LVS but moved the oscillation
    to 2.13 GHz with 0.17 V swing and a lead of 131 degrees at tt, against 2.29 GHz, 0.50 V and

@@ -23,7 +23,12 @@ ext2spice -o qvco_core.ext.spice
 # unit count for mismatch is its vm, not m, so a second file writes each
 # varactor with vm = count, in which the 140 units spread their mismatch as
 # the schematic's VM does; the macro's benches simulate that file, against
-# the LVS netlist written the same way (mk/layout.mk).
+# the LVS netlist written the same way (mk/layout.mk). The kit's model
+# scales its charge and gate resistance by vm but not its two 0.15 fF
+# terminal capacitors to the substrate (c3 and c4 of
+# sky130_fd_pr__cap_var_lvt), which 140 units carry 140 times, so that file
+# adds the other count - 1 of each as a capacitor.
+set unit_cap 0.15e-15
 set file [open qvco_core.ext.spice]
 set lines [split [read $file] "\n"]
 close $file
@@ -42,6 +47,9 @@ foreach line $lines {
             } else {
                 lappend kept "XM[incr n] $device m=$count"
                 lappend units "XM$n $device vm=$count"
+                lassign $device gate well substrate
+                set extra [format %.6g [expr {($count - 1) * $unit_cap}]]
+                lappend units "CU${n}g $gate $substrate $extra" "CU${n}w $well $substrate $extra"
             }
         }
         lappend kept $line

@@ -18,27 +18,27 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 3534810, on 2026-12-23, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 518074d, on 2026-12-23, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table calls every row "met on the schematic" because those blocks have no layout. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
 | Row | Limit | Worst figure | Where |
 | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner |
-| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 12.6 MHz | ff_hot |
+| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 10.9 MHz | ss_cold |
 | Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.6 dBc/Hz | ff_hot |
-| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.9 to 93.0 deg | ss_hot |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.3 deg (quad_units, see below) | tt |
+| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.8 to 93.0 deg | ss_hot |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.3 deg | tt |
 | I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.6 to 92.8 deg | ss_hot |
 | Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ff_hot |
 | Power-down VDDA current, IREF off | at most 1 uA | 0.062 uA | ff_hot |
-| Active VDDA power | at most 22 mW | 13.98 mW | tt |
+| Active VDDA power | at most 22 mW | 13.97 mW | tt |
 | Smallest swing at the mixer gates | at least 1.4 Vpp | 1.68 Vpp | ss_hot |
 | Bias release to tail within 2% | at most 50 ns | 43.3 ns | ss_cold |
 | Wake-up, stretch | 160 ns | 201.6 ns, missed | ff_hot |
 | Phase noise, stretch | -112 dBc/Hz | -114.6 dBc/Hz | ff_hot |
 
-The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). In the run of 3534810 the extraction still wrote m = 140, which gives all 140 units the draw of one unit, and the quadrature_mismatch row read 83.4 to 104.7 deg; the figure in the table is that run's quad_units bench, the same deck with vm = 140 written by the bench, which gives the quad bench's leads on the new extraction to 0.001 deg (design notes, Layout).
+The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). Until commit 47212ab the extraction wrote m = 140, which gives all 140 units the draw of one unit, and in the CI run of 3534810 the quadrature_mismatch row read 83.4 to 104.7 deg (design notes, Layout).
 
-Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 64.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
 
 The model, the logic bench and the flow rows are not measured yet. signoff/pending lists them with every other open item, and CI prints it.
 
@@ -72,16 +72,15 @@ Run the tests:
 
 `make signoff` runs `signoff run` on every configuration in signoff/: ticquad.toml, the whole macro on transistors with the QVCO core extracted, and qvco_core.toml, the drawn QVCO core alone with its DRC, LVS, extraction and quadrature row. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, the runs end SIGNOFF OPEN. `.ci/run` installs what CI uses, builds everything, runs the tests and the sign-off and prints signoff/pending.
 
-`make layout` draws the QVCO core with Magic from the kit's device generators (layout/qvco_core.tcl) into build/layout/qvco_core.gds, writes its LVS netlist and its extraction with wiring capacitance, which every bench of the macro simulates. The layout labels the inner nets that the benches probe, so the extraction keeps the schematic's net names. `make layout-plot` renders doc/qvco_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE).
+`make layout` draws the QVCO core with Magic from the kit's device generators (layout/qvco_core.tcl) into build/layout/qvco_core.gds, writes its LVS netlist and its extraction with wiring capacitance, and the same two with each varactor's 140 units written as its model's vm, with the terminal capacitance that vm leaves out added, the pair that every bench of the macro simulates. The layout labels the inner nets that the benches probe, so the extraction keeps the schematic's net names. `make layout-plot` renders doc/qvco_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE).
 
-Four records are made outside CI, each with the commit and date of its run:
+Three records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
 - `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-23 (commit a0df814, made with quad_units, the quad deck with vm = 140 written by the bench, which the extraction now writes itself): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot, with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.79 deg; the smallest swing at the mixer gates 1.673 Vpp (ss_cold); wake 176.63 ns in all 8 seeds at ss_hot, with function 1 in each. The wake_sigma row was not measured, so that run exits 1: READY rises on a REFCLK edge, all 8 seeds settled before the same edge, and signoff took their sigma of 0.002 ns for a figure without its unit's prefix. The wake bench now lists wake_ns as printed.
-- `make mismatch-wake` runs the wake part of `make mismatch` alone, into runs/mismatch_wake.txt. Its record of 2026-12-23 (commit 47212ab, with the varactors' mismatch spread over their units): wake 176.626 to 176.631 ns over the 8 seeds at ss_hot, a sigma of 0.0022 ns, function 1 in each, the detector's margin 60.5 to 65.5 mV, and the largest core device voltage 1.739 to 1.750 V.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
-`CORES=N` limits the first three to N cores.
+`CORES=N` limits the first two to N cores.
 
 ## Benches
 
