@@ -178,18 +178,20 @@ Device voltages found by their nets
 CI time
    The CI run of 6d210d2 did not finish within its two hours: the macro's sign-off took 6610 s,
    and the planted coupling fault, which reran the twelve quadrature runs of the macro, was cut
-   off. With the core extracted, a quadrature run of the macro takes about 5 minutes and a
-   phase noise run about 55, eight runs at once, and the 32 runs of the quad_units stand-in
-   repeated those of quadrature_mismatch. The macro's benches now simulate an extraction in
-   which the varactors spread their mismatch (Layout, varactor mismatch in the extraction), so
-   quad_units is gone; the coupling fault is judged on the drawn core's own bench, whose runs
-   take about a minute; and .ci/run signs off the drawn core beside the macro. Two further cuts
-   were tried and left out: reltol 3e-4 (Time step at the comparator clock), and a quadrature
-   window of 60 to 74.5 ns in place of 80 to 99.5 ns, which read up to 0.34 deg lower at
-   ss_cold, where the lock is still settling (the same runs measured over both windows,
-   signoff sim of the quad bench at ss_cold and ff_hot, 2026-12-23). The four phase noise runs
-   alone take about 220 CPU minutes, so CI stays well above the 30 minutes that the
-   specification aims at until that bench is shortened.
+   off. A quadrature run of the macro took about 5 minutes and a phase noise run about 55,
+   eight runs at once. Most of that was the varactors written as one instance with m = 140:
+   ngspice runs the kit's varactor subcircuit about three times slower under m = 140 than
+   under vm = 140, which gives the same charge and current. On the vm extraction (Layout,
+   varactor mismatch in the extraction) the quad runs at ss_hot took 84 s and the phase noise
+   runs about 23 minutes (CI run of 518074d, eight runs at once), against 4 to 5 minutes for
+   the same quad runs on the m form in a signoff sim earlier the same day. The vm extraction
+   also retired the 32 runs of quad_units, the coupling fault is judged on the drawn core's own
+   bench, whose runs take about a minute, and .ci/run signs off the drawn core beside the
+   macro. The whole of .ci/run then took 2074 s. Two cuts were tried and left out: reltol 3e-4
+   (Time step at the comparator clock), and a quadrature window of 60 to 74.5 ns in place of
+   80 to 99.5 ns, which read up to 0.34 deg lower at ss_cold, where the lock is still settling
+   (the same runs measured over both windows, signoff sim of the quad bench at ss_cold and
+   ff_hot, 2026-12-23).
 
 Wake-up sequencer
 -----------------

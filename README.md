@@ -77,7 +77,7 @@ Run the tests:
 Three records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
-- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-23 (commit a0df814, made with quad_units, the quad deck with vm = 140 written by the bench, which the extraction now writes itself): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot, with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.79 deg; the smallest swing at the mixer gates 1.673 Vpp (ss_cold); wake 176.63 ns in all 8 seeds at ss_hot, with function 1 in each. The wake_sigma row was not measured, so that run exits 1: READY rises on a REFCLK edge, all 8 seeds settled before the same edge, and signoff took their sigma of 0.002 ns for a figure without its unit's prefix. The wake bench now lists wake_ns as printed.
+- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-24 (commit 69230e7): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot (the largest, 94.575 deg, at ss_cold, VTUNE 0, sample 13), with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.78 deg; the smallest swing at the mixer gates 1.676 Vpp (ss_cold); wake 176.62 to 176.63 ns over the 8 seeds at ss_hot, a sigma of 0.0024 ns, with function 1 in each. Every row of the record was met.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
 `CORES=N` limits the first two to N cores.
