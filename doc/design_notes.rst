@@ -187,7 +187,8 @@ CI time
    the same quad runs on the m form in a signoff sim earlier the same day. The vm extraction
    also retired the 32 runs of quad_units, the coupling fault is judged on the drawn core's own
    bench, whose runs take about a minute, and .ci/run signs off the drawn core beside the
-   macro. The whole of .ci/run then took 2074 s. Two cuts were tried and left out: reltol 3e-4
+   macro. The whole of .ci/run then took 2074 s, and 1800 s in the CI run of e324bb4, with the
+   varactor terminal capacitance added. Two cuts were tried and left out: reltol 3e-4
    (Time step at the comparator clock), and a quadrature window of 60 to 74.5 ns in place of
    80 to 99.5 ns, which read up to 0.34 deg lower at ss_cold, where the lock is still settling
    (the same runs measured over both windows, signoff sim of the quad bench at ss_cold and
@@ -438,7 +439,7 @@ Varactor mismatch in the extraction
    own sign-off keeps the m form for netgen and the extraction match. The quad bench on the
    pair gave the leads of quad_units for the same seeds, 91.025 and 92.877 deg for samples 1
    and 2 at tt and VTUNE 0 (signoff sim, 2026-12-23), against 91.0251 and 92.8776 deg in
-   runs/mismatch.txt (commit a0df814), so quad_units and its row were removed and
+   the mismatch record of commit a0df814, so quad_units and its row were removed and
    quadrature_mismatch is judged on the quad bench itself.
 
 Varactor terminal capacitance under vm

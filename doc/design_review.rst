@@ -8,7 +8,8 @@ with the result it gave. Rows 1 to 18 give the results of the ``signoff run
 signoff/ticquad.toml`` inside ``.ci/run`` on a clean clone of commit 3fc1cd6, on 2026-12-22, and
 rows 19 to 26, the repairs found when the first circuit was read, those of the same run on commit
 7fa9011, on 2026-12-23, on the schematic, unless another run is named. The macro's benches
-have run on the extracted core since commit 3534810, and the README gives that run's figures.
+have run on the extracted core since commit 3534810, and the README gives the figures of the
+same run on commit e324bb4.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +111,10 @@ have run on the extracted core since commit 3534810, and the README gives that r
      - Faults aim at the quad bench, benches search the bank code in one run, and each bench's
        CPU time is in the README.
      - The whole of .ci/run, fault included, took 137 CPU minutes (18.6 minutes on 8 cores).
+       With the core extracted, the CI run of 6d210d2 ran past its 7200 s limit; with the varactors
+       written with vm, which ngspice runs about three times faster, and the coupling fault on
+       the drawn core's bench, the whole of .ci/run took 1800 s at e324bb4 (design notes, CI
+       time).
    * - 15
      - high
      - An EN low pulse shorter than one REFCLK cycle, or a sleep with REFCLK stopped, leaves the
@@ -187,7 +192,7 @@ have run on the extracted core since commit 3534810, and the README gives that r
        VVAR); every switch open while bias_en is low, so the falling tank common mode at
        power-down meets an open switch, and closed again only on BIAS_OK, once the tail has
        lifted the ends that power-down left below VSSA. Row core_device_voltage of the
-       project's own: the largest |Vgs|, |Vgd| and |Vds| of every core device over both
+       project's own: the largest ``|Vgs|``, ``|Vgd|`` and ``|Vds|`` of every core device over both
        wake-ups, at most 1.95 V.
      - wake: core_device_voltage 1.746 to 1.939 V, worst at ff_hot, and 1.745 V at
        ss, -40 C, 1.71 V with low resistors (runs/crossings.txt).

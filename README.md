@@ -18,27 +18,27 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 518074d, on 2026-12-23, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table calls every row "met on the schematic" because those blocks have no layout. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit e324bb4, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
 | Row | Limit | Worst figure | Where |
 | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner |
-| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 10.9 MHz | ss_cold |
-| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.6 dBc/Hz | ff_hot |
+| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 12.6 MHz | ff_hot |
+| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.5 dBc/Hz | ff_hot |
 | I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.8 to 93.0 deg | ss_hot |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.3 deg | tt |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.2 deg | tt |
 | I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.6 to 92.8 deg | ss_hot |
 | Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ff_hot |
 | Power-down VDDA current, IREF off | at most 1 uA | 0.062 uA | ff_hot |
-| Active VDDA power | at most 22 mW | 13.97 mW | tt |
+| Active VDDA power | at most 22 mW | 13.98 mW | tt |
 | Smallest swing at the mixer gates | at least 1.4 Vpp | 1.68 Vpp | ss_hot |
 | Bias release to tail within 2% | at most 50 ns | 43.3 ns | ss_cold |
 | Wake-up, stretch | 160 ns | 201.6 ns, missed | ff_hot |
-| Phase noise, stretch | -112 dBc/Hz | -114.6 dBc/Hz | ff_hot |
+| Phase noise, stretch | -112 dBc/Hz | -114.5 dBc/Hz | ff_hot |
 
 The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). Until commit 47212ab the extraction wrote m = 140, which gives all 140 units the draw of one unit, and in the CI run of 3534810 the quadrature_mismatch row read 83.4 to 104.7 deg (design notes, Layout).
 
-Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 64.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
 
 The model, the logic bench and the flow rows are not measured yet. signoff/pending lists them with every other open item, and CI prints it.
 
@@ -86,20 +86,20 @@ Three records are made outside CI, each with the commit and date of its run:
 
 | Bench | Form | Content | Wall time a run | Runs in CI |
 | --- | --- | --- | --- | --- |
-| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 33 min | 4 |
-| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 5.2 min | 48 |
-| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 12.5 min | 4 |
-| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 55 min | 4 |
-| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 26 s | 4 |
-| bias | deck | Bias release with fast charge, tail current settling | 38 s | 4 |
-| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 1.0 min | 8 |
-| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 1.0 min | 16 |
-| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 1.6 min | 4 |
-| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 9 s | 4 |
-| seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | 1 s | 1 |
-| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 1.1 min | 4 |
+| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 12 min | 4 |
+| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.8 min | 48 |
+| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 4.6 min | 4 |
+| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 19 min | 4 |
+| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 8 s | 4 |
+| bias | deck | Bias release with fast charge, tail current settling | 21 s | 4 |
+| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 27 s | 8 |
+| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 22 s | 16 |
+| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 51 s | 4 |
+| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 6 s | 4 |
+| seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | under 1 s | 1 |
+| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 56 s | 4, and 4 under the planted coupling fault |
 
-The times are the wall times of single runs at ff_hot (damped at tt) in that sign-off run, one thread each, with eight runs at once on an 8-core machine, while the README's two commands ran beside them on the same clone. The whole of `.ci/run`, with both planted faults, took 111 minutes on 8 cores and 797 CPU minutes.
+The times are the wall times of single runs at ff_hot (damped at tt) in that sign-off run, one thread each, with eight runs at once on an 8-core machine, taken from the run folders' file times. The whole of `.ci/run`, with both planted faults, took 1800 s on 8 cores; the runs of the macro's benches add up to about 228 minutes.
 
 ## Layout of the tree
 
