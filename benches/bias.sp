@@ -6,11 +6,13 @@ vbias_probe vdda vdda_bias 0
 vcore_probe vdda vdda_core 0
 
 * Two wake-ups, the second after 100 ns of power-down with IREF 20 ns late
-* FAST lasts 75 ns in the first and 100 ns in the second, the ends of the sequencer's range
+* The sequencer holds FAST for 75 to 100 ns past BIAS_OK, which rises 17.7 to 22.6 ns after
+* release, and 38.3 to 43.2 ns with IREF 20 ns late, so FAST lasts 90 ns in the first and
+* 145 ns in the second, beyond both ends of that range
 ven en_drive 0 pwl(0 0 10n 0 10.2n {vddd} 200n {vddd} 200.2n 0 300n 0 300.2n {vddd})
 ren en_drive bias_en 1k
 cen bias_en 0 20f
-vfast fast_drive 0 pwl(0 0 10n 0 10.2n {vddd} 85n {vddd} 85.2n 0 300n 0 300.2n {vddd} 400n {vddd} 400.2n 0)
+vfast fast_drive 0 pwl(0 0 10n 0 10.2n {vddd} 100n {vddd} 100.2n 0 300n 0 300.2n {vddd} 445n {vddd} 445.2n 0)
 rfast fast_drive fast 1k
 cfast fast 0 20f
 

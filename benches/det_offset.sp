@@ -32,7 +32,7 @@ rqn qn_drive qn 10
 xbias vdda 0 iref en 0 vtail vbp vvar vbn bias_ok bias_cell
 xdet vdda 0 en vbn ip in qp qn rect thr amp_detector
 xcmp vdda 0 clk rect thr en det strongarm
-xload det bias_ok det_n vddd 0 tq_nand2 wn=1 wp=1
+xload det det_n vddd 0 tq_inv wn=1 wp=1
 
 * Current into RECT: none at rest, then from the resting side across the trip point and back
 .param toward={amp > 0 ? -1 : 1}

@@ -16,6 +16,15 @@ ven en_drive 0 pwl(0 0
 ren en_drive en 50
 cen en 0 20f
 
+* BIAS_OK 16 ns after each EN rise, as the bias cell gives it at ff, 85 C, low with EN
+vok ok_drive 0 pwl(0 0
++ 64.925n 0 65.075n {vddd} 309.925n {vddd} 310.075n 0
++ 366.925n 0 367.075n {vddd} 575.925n {vddd} 576.075n 0
++ 606.925n 0 607.075n {vddd} 855.925n {vddd} 856.075n 0
++ 1171.925n 0 1172.075n {vddd})
+rok ok_drive bias_ok 50
+cok bias_ok 0 20f
+
 * Detector decision, cleared while en is low
 vdet det_drive 0 pwl(0 0
 + 137.925n 0 138.075n {vddd} 309.925n {vddd} 310.075n 0
@@ -26,8 +35,8 @@ rdet det_drive det 50
 cdet det 0 20f
 
 * Sequencer between its bridges
-abridge_in [refclk en det] [seq_refclk seq_en seq_det] seq_adc
-aseq [seq_refclk seq_en seq_det] [seq_bias_en seq_fast_charge seq_det_clk_en seq_ready] wake_seq
+abridge_in [refclk en bias_ok det] [seq_refclk seq_en seq_ok seq_det] seq_adc
+aseq [seq_refclk seq_en seq_ok seq_det] [seq_bias_en seq_fast_charge seq_det_clk_en seq_ready] wake_seq
 abridge_out [seq_bias_en seq_fast_charge seq_det_clk_en seq_ready] [bias_en fast_charge det_clk_en ready] seq_dac
 .model seq_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
 .model wake_seq d_cosim(simulation="$ROOT/build/cosim/wake_cosim.so" delay=300p)
@@ -35,11 +44,11 @@ abridge_out [seq_bias_en seq_fast_charge seq_det_clk_en seq_ready] [bias_en fast
 
 .control
 set num_threads=1
-save v(refclk) v(en) v(det) v(bias_en) v(fast_charge) v(det_clk_en) v(ready)
+save v(refclk) v(en) v(bias_ok) v(det) v(bias_en) v(fast_charge) v(det_clk_en) v(ready)
 tran 20p 1420n
 
 * Preset every measure, because a failed meas keeps its old value
-set measures = ( en_rise1 en_fall1 en_rise2 en_fall2 en_rise3 en_fall3 en_rise4 bias_rise1 charge_rise1 charge_fall1 sync_edge1 charge_edge1 det_rise1 sample1 ready_rise1 ready_fall1 clk_enable_rise1 clk_enable_fall1 ready_rise2 ready_fall2 edge_after_short charge_rise3 charge_fall3 charge_edge3 det_rise3 sample3 ready_rise3 ready_fall3 edge_after_stop charge_rise4 charge_fall4 charge_edge4 det_rise4 sample4 ready_rise4 )
+set measures = ( ok_rise1 ok_rise3 ok_rise4 en_rise1 en_fall1 en_rise2 en_fall2 en_rise3 en_fall3 en_rise4 bias_rise1 charge_rise1 charge_fall1 sync_edge1 charge_edge1 det_rise1 sample1 ready_rise1 ready_fall1 clk_enable_rise1 clk_enable_fall1 ready_rise2 ready_fall2 edge_after_short charge_rise3 charge_fall3 charge_edge3 det_rise3 sample3 ready_rise3 ready_fall3 edge_after_stop charge_rise4 charge_fall4 charge_edge4 det_rise4 sample4 ready_rise4 )
 foreach name $measures
   let $name = -1
 end
@@ -53,12 +62,17 @@ meas tran en_rise3 when v(en)=$&vhalf rise=3
 meas tran en_fall3 when v(en)=$&vhalf fall=3
 meas tran en_rise4 when v(en)=$&vhalf rise=4
 
+* Find the BIAS_OK rises of the first, third and fourth wake-ups
+meas tran ok_rise1 when v(bias_ok)=$&vhalf rise=1
+meas tran ok_rise3 when v(bias_ok)=$&vhalf rise=3
+meas tran ok_rise4 when v(bias_ok)=$&vhalf rise=4
+
 * Measure the normal wake-up
 meas tran bias_rise1 when v(bias_en)=$&vhalf rise=1
 meas tran charge_rise1 when v(fast_charge)=$&vhalf rise=1
 meas tran charge_fall1 when v(fast_charge)=$&vhalf fall=1
-meas tran sync_edge1 when v(refclk)=$&vhalf rise=2 td=$&en_rise1
-meas tran charge_edge1 when v(refclk)=$&vhalf rise=4 td=$&en_rise1
+meas tran sync_edge1 when v(refclk)=$&vhalf rise=2 td=$&ok_rise1
+meas tran charge_edge1 when v(refclk)=$&vhalf rise=4 td=$&ok_rise1
 meas tran clk_enable_rise1 when v(det_clk_en)=$&vhalf rise=1
 meas tran clk_enable_fall1 when v(det_clk_en)=$&vhalf fall=1
 meas tran det_rise1 when v(det)=$&vhalf rise=1
@@ -72,7 +86,7 @@ meas tran ready_fall2 when v(ready)=$&vhalf fall=2
 meas tran edge_after_short when v(refclk)=$&vhalf rise=1 td=$&en_fall2
 meas tran charge_rise3 when v(fast_charge)=$&vhalf rise=1 td=$&en_fall2
 meas tran charge_fall3 when v(fast_charge)=$&vhalf fall=1 td=$&en_rise3
-meas tran charge_edge3 when v(refclk)=$&vhalf rise=4 td=$&en_rise3
+meas tran charge_edge3 when v(refclk)=$&vhalf rise=4 td=$&ok_rise3
 meas tran det_rise3 when v(det)=$&vhalf rise=1 td=$&en_rise3
 meas tran sample3 when v(refclk)=$&vhalf rise=1 td=$&det_rise3
 meas tran ready_rise3 when v(ready)=$&vhalf rise=1 td=$&en_fall2
@@ -82,7 +96,7 @@ meas tran ready_fall3 when v(ready)=$&vhalf fall=1 td=$&ready_rise3
 meas tran edge_after_stop when v(refclk)=$&vhalf rise=1 td=$&en_fall3
 meas tran charge_rise4 when v(fast_charge)=$&vhalf rise=1 td=$&en_fall3
 meas tran charge_fall4 when v(fast_charge)=$&vhalf fall=1 td=$&en_rise4
-meas tran charge_edge4 when v(refclk)=$&vhalf rise=4 td=$&en_rise4
+meas tran charge_edge4 when v(refclk)=$&vhalf rise=4 td=$&ok_rise4
 meas tran det_rise4 when v(det)=$&vhalf rise=1 td=$&en_rise4
 meas tran sample4 when v(refclk)=$&vhalf rise=1 td=$&det_rise4
 meas tran ready_rise4 when v(ready)=$&vhalf rise=1 td=$&en_fall3

@@ -202,16 +202,52 @@ Clear missed by a short sleep
    sleep during which REFCLK is stopped. The state machine then stays ready and READY returns
    as soon as EN rises, with no oscillation. Copies with a synchronously cleared synchroniser or
    state machine passed seq_normal and failed seq_short_low and seq_clock_stopped. Every flop is
-   now cleared asynchronously while EN is low, and the clear is released through the two-flop
-   synchroniser. Only the synchroniser sees the release, because every other flop holds its
-   reset value until en_sync has risen, so recovery and removal of this clear can stay untimed.
-   The first synchroniser flop loads a constant 1 rather than EN, because Verilator reports
-   SYNCASYNCNET when EN is both the clear and flop data.
+   now cleared asynchronously while EN or BIAS_OK is low, and the release goes through the
+   two-flop BIAS_OK synchroniser. Only its first stage sees a changing input at the release,
+   because every other flop holds its reset value until ok_sync has risen, so recovery and
+   removal of this clear can stay untimed.
 
 Fast charge ended by the synchroniser
-   With EN just before a REFCLK edge the synchroniser sees EN after 25 ns, which is all the time
-   the tail needs at ss, 85 C. fast_charge now stays high for two more REFCLK cycles, which the
-   self-limiting fast-charge path tolerates.
+   With EN just before a REFCLK edge the synchroniser saw EN after 25 ns, which is all the time
+   the tail needs at ss, 85 C. fast_charge then stayed high for two more REFCLK cycles, which
+   the self-limiting fast-charge path tolerates. It now counts those two cycles from the
+   synchronised BIAS_OK instead of EN (READY with no LO after a late IREF).
+
+READY with no LO after a late IREF
+   The first sequencer clocked the comparator from the synchronised EN, held the fast charge
+   for a fixed count of REFCLK cycles from EN, and passed the detector's decision through a
+   transistor gate with BIAS_OK. With IREF arriving after that count had ended (EN at 31 ns,
+   IREF at 160 ns, ff, 85 C), the comparator had been clocked for 100 ns with no bias, where
+   its decision rests at 1, and BIAS_OK opened the gate onto that stale 1 about 16 ns after
+   IREF. The count never looked at det again, and READY rose at 280.6 ns with no oscillation.
+   The tail had to charge through its filter, and 470 ns after IREF the tank still did not
+   swing (late_iref bench on that sequencer, signoff sim at ff_hot, 2026-12-24, lo_at_ready 0).
+   BIAS_OK now enters the sequencer through its own synchroniser, and the transistor gate is
+   gone, since an asynchronous BIAS_OK edge on the sampled decision could leave the state
+   machine metastable. The comparator is clocked only once the synchronised BIAS_OK is high,
+   the fast charge lasts until two REFCLK cycles past it, and det must be high on every edge
+   of the count. The same run now gives READY at 355.6 ns with the LO settled and swinging
+   (lo_at_ready 1 at all four corners, READY 195.6 ns after IREF, signoff sim of late_iref,
+   2026-12-24).
+
+Bias lost while EN is high
+   The first cut of the repaired sequencer took BIAS_OK only through its two-flop synchroniser,
+   so the logic bench found READY rising for one cycle with no bias when IREF went away just
+   after the edge that set the last count, and a BIAS_OK dip of 3 ns between two edges was not
+   seen at all (17 failed checks). BIAS_OK now clears the sequencer asynchronously together with
+   EN, which drops READY and restarts the fast charge at once, and its release is synchronised.
+   READY and the comparator clock are also gated by BIAS_OK, so they fall ahead of the clear.
+
+Wake-up set by the BIAS_OK synchroniser
+   The comparator now starts two REFCLK edges after BIAS_OK, which rises 17.7 to 22.6 ns after
+   the bias is released (38.3 to 43.2 ns with IREF 20 ns late, bias bench at the four corners).
+   On the second wake-up of the wake bench, with EN 1 ns before an edge, that is the edge 76 ns
+   after EN, so READY rises 201.6 ns after EN at tt, one REFCLK period later than with the
+   comparator clocked from the synchronised EN (176.6 ns in the CI run of e324bb4, whose worst
+   corner was already at 201.6 ns). In general READY follows BIAS_OK by at most
+   two edges for the synchroniser, half a period to the comparator's decision and half to its
+   sample, and four counted cycles, 175 ns, so it rises at most about 200 ns after IREF
+   whenever the LO has crossed the detector threshold by the first decision.
 
 d_cosim library build
    vlnggen names the library after the first source that ends in .v, so the wrapper keeps that

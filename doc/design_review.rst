@@ -67,7 +67,7 @@ same run on commit e324bb4.
    * - 7
      - high
      - With the bias released after the synchroniser, the clock grid leaves almost no slack.
-     - bias_en straight from EN, fast charge until the synchroniser sees EN and two cycles more.
+     - bias_en straight from EN, fast charge until two cycles past the synchronised BIAS_OK.
      - wake, first wake-up with EN 1 ns after a REFCLK edge: READY 174.6 ns after EN at tt.
    * - 8
      - high
@@ -119,16 +119,16 @@ same run on commit e324bb4.
      - high
      - An EN low pulse shorter than one REFCLK cycle, or a sleep with REFCLK stopped, leaves the
        state machine ready, so READY returns with no LO.
-     - Synchroniser, state machine and counter cleared asynchronously while EN is low, released
-       through the synchroniser.
+     - Synchroniser, state machine and counter cleared asynchronously while EN (or, since row
+       27, BIAS_OK) is low, released through the synchroniser.
      - seq_short_low and seq_clock_stopped: 1. Copies with a synchronous clear failed both.
    * - 16
      - high
      - With EN just before a REFCLK edge, fast charge ends after 25 ns, which the tail needs in
        full at ss_hot, and the wake bench only used the easy clock phase.
-     - fast_charge held two REFCLK cycles past the synchroniser; the second wake-up of the wake
-       bench has EN 1 ns before an edge and IREF 20 ns late, and wake_ns takes the later of the
-       two wake-ups.
+     - fast_charge held two REFCLK cycles past the synchroniser (of BIAS_OK since row 28); the
+       second wake-up of the wake bench has EN 1 ns before an edge and IREF 20 ns late, and
+       wake_ns takes the later of the two wake-ups.
      - seq_normal: 1; bias_start 32.7 to 42.8 ns; wake: 201.6 ns at ss_hot, set by the second
        wake-up.
    * - 17
@@ -142,11 +142,12 @@ same run on commit e324bb4.
      - high
      - Before the detector has bias, a small comparator offset gives det = 1 and READY rises
        with no LO.
-     - The decision passes a transistor gate with BIAS_OK, which needs the mirrored reference
-       current.
-     - no_reference, with IREF missing and an offset of each sign: READY stays low at every
-       corner. A copy with BIAS_OK tied high raised READY at tt (offset of +, comparator
-       decision 1).
+     - The comparator is clocked only once the sequencer has synchronised BIAS_OK, which needs
+       the mirrored reference current. The first design passed the decision through a transistor
+       gate with BIAS_OK instead, which row 27 showed to be unsafe.
+     - no_reference, with IREF missing and an offset of each sign: READY stays low and DET is
+       never set at every corner. On the first design, a copy with BIAS_OK tied high raised
+       READY at tt (offset of +, comparator decision 1).
    * - 19
      - high
      - The README's test command fails on a machine with only Python 3: make test runs python3 -m
@@ -223,3 +224,30 @@ same run on commit e324bb4.
        prints the VDDD current.
      - clock_gate: every pulse at least 12.5 ns (refclk_gate_whole_pulses, at least 12 ns);
        sleep_vddd_current 0.85 uA at ff_hot (at most 1.2 uA).
+   * - 27
+     - high
+     - IREF arriving after the fast charge had ended (ff_hot, EN at 31 ns, IREF at 157 to 163
+       ns): READY rose at 280.55 ns with 1.8 uVpp across the tank. The comparator was clocked
+       from the synchronised EN with no bias, where DET rests at 1, BIAS_OK opened the transistor
+       gate onto that stale 1, and the count never looked at det again.
+     - BIAS_OK enters the sequencer through a synchroniser and clears it asynchronously, and the
+       transistor gate is gone. The comparator is clocked only once the synchronised BIAS_OK is
+       high, and det must be high on every edge of the count, or the count starts again.
+     - logic_bench: 0 failed checks of about 41,000 over twelve cases, among them BIAS_OK late in
+       every state, DET high without bias, det falling in each cycle of the count and BIAS_OK
+       lost in COUNT and ON; the planted fault count_ignores_det fails 8 of them. late_reference
+       (late_iref bench, IREF 129 ns after EN, ff_hot in CI): READY 195.6 ns after IREF with the
+       LO settled, lo_at_ready 1, and the same at tt, ss_cold and ss_hot (signoff sim,
+       2026-12-24). The same bench on the first sequencer gave READY at 280.6 ns and no
+       oscillation 471 ns after IREF.
+   * - 28
+     - high
+     - The fast charge ended on a count from EN, so with IREF after it VTAIL charged through its
+       filter (1.23 V 304 ns after EN against 0.80 V settled, ff_hot, no oscillation 170 ns
+       after IREF), and the bank switches would close on BIAS_OK with the tail off.
+     - The fast charge lasts until two REFCLK cycles past the synchronised BIAS_OK and starts
+       again at once if BIAS_OK falls. The README states how late IREF may arrive.
+     - late_iref: FAST falls 93.7 to 99.7 ns after BIAS_OK at the four corners, and the largest
+       core device voltage over the wake-up is 1.923 V at ff_hot
+       (late_reference_device_voltage, at most 1.95 V). bias: FAST of 90 and 145 ns, beyond
+       both ends of the new range, gives bias_start 34.9 to 43.4 ns (signoff sim, 2026-12-24).

@@ -202,6 +202,31 @@ def rewake_time(time, enable, ready, positive, negative, reference_hz, after, to
     return WakeResult(max(ready_ns, settle_ns), ready_ns, settle_ns, enable_rise, reference_hz)
 
 
+def lo_arrays(enable, ready, ip, in_, qp, qn, frequency_pair):
+    """Return EN, READY, the four mixer-gate signals and the signal whose cycles set the frequency."""
+    enable = np.asarray(enable, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    phases = [np.asarray(signal, dtype=float) for signal in (ip, in_, qp, qn)]
+    if frequency_pair is None:
+        signal = phases[0] - phases[1]
+    else:
+        signal = np.asarray(frequency_pair[0], dtype=float) - np.asarray(frequency_pair[1], dtype=float)
+    return enable, ready, phases, signal
+
+
+def lo_fault(quadrature, min_swing, frequency_range, lead_range, when=""):
+    """Return why a quadrature window is not a valid LO, or None when it is."""
+    if quadrature.swing_vpp < min_swing:
+        return f"{quadrature.worst_phase} swings {quadrature.swing_vpp:.3f} V{when}, below {min_swing:g} V"
+    low, high = frequency_range
+    if not low <= quadrature.frequency_hz <= high:
+        return f"frequency {quadrature.frequency_hz / 1e9:.4f} GHz{when} is outside {low / 1e9:g} to {high / 1e9:g} GHz"
+    low, high = lead_range
+    if not low <= quadrature.lead_deg <= high:
+        return f"I leads Q by {quadrature.lead_deg:.2f} deg{when}, outside {low:g} to {high:g} deg"
+    return None
+
+
 def function_figure(
     time,
     enable,
@@ -234,13 +259,7 @@ def function_figure(
     record is too short to judge it.
     """
     time = np.asarray(time, dtype=float)
-    enable = np.asarray(enable, dtype=float)
-    ready = np.asarray(ready, dtype=float)
-    phases = [np.asarray(signal, dtype=float) for signal in (ip, in_, qp, qn)]
-    if frequency_pair is None:
-        signal = phases[0] - phases[1]
-    else:
-        signal = np.asarray(frequency_pair[0], dtype=float) - np.asarray(frequency_pair[1], dtype=float)
+    enable, ready, phases, signal = lo_arrays(enable, ready, ip, in_, qp, qn, frequency_pair)
     details = {}
 
     # Find the EN edges of the two wake-ups
@@ -292,22 +311,9 @@ def function_figure(
     details.update(
         lead_deg=quadrature.lead_deg, frequency_hz=quadrature.frequency_hz, swings=quadrature.swings
     )
-    if quadrature.swing_vpp < min_swing:
-        return FunctionResult(
-            0, f"{quadrature.worst_phase} swings {quadrature.swing_vpp:.3f} V, below {min_swing:g} V", details
-        )
-    low, high = frequency_range
-    if not low <= quadrature.frequency_hz <= high:
-        return FunctionResult(
-            0,
-            f"frequency {quadrature.frequency_hz / 1e9:.4f} GHz is outside {low / 1e9:g} to {high / 1e9:g} GHz",
-            details,
-        )
-    low, high = lead_range
-    if not low <= quadrature.lead_deg <= high:
-        return FunctionResult(
-            0, f"I leads Q by {quadrature.lead_deg:.2f} deg, outside {low:g} to {high:g} deg", details
-        )
+    fault = lo_fault(quadrature, min_swing, frequency_range, lead_range)
+    if fault:
+        return FunctionResult(0, fault, details)
 
     # Check that READY falls with EN
     ready_fall = first_edge(time, ready, level, "falling", first_ready, second_rise)
@@ -355,10 +361,101 @@ def function_figure(
     return FunctionResult(1, "all conditions hold", details)
 
 
+def ready_with_lo(
+    time,
+    enable,
+    ready,
+    ip,
+    in_,
+    qp,
+    qn,
+    frequency_pair=None,
+    min_swing=1.0,
+    frequency_range=(2.3e9, 2.6e9),
+    lead_range=(60.0, 120.0),
+    reference_delay=REFERENCE_DELAY,
+    reference_cycles=REFERENCE_CYCLES,
+    tolerance=FREQUENCY_TOLERANCE,
+):
+    """Return 1 when READY rises once after EN with the LO valid from that moment, else 0.
+
+    The run holds one wake-up. The LO is valid at READY when the cycle
+    frequency has stayed within ``tolerance`` of its value
+    ``reference_delay`` after EN since before READY rose, and over the
+    ``reference_cycles`` cycles that follow READY the four mixer-gate
+    signals each swing at least ``min_swing``, the frequency lies within
+    ``frequency_range`` and I leads Q by an angle within ``lead_range``.
+    READY must then stay high until EN falls or the record ends. A READY
+    that never rises gives 0 as well. Raise WaveformError when EN never
+    rises or the record ends before the reference window.
+    """
+    time = np.asarray(time, dtype=float)
+    enable, ready, phases, signal = lo_arrays(enable, ready, ip, in_, qp, qn, frequency_pair)
+    details = {}
+
+    # Find EN and READY
+    level = logic_level(enable, "EN")
+    enable_rise = first_edge(time, enable, level, "rising", -np.inf)
+    if enable_rise is None:
+        raise WaveformError("EN never rises")
+    enable_fall = first_edge(time, enable, level, "falling", enable_rise)
+    high_until = time[-1] if enable_fall is None else enable_fall
+    if value_at(time, ready, enable_rise) >= level:
+        return FunctionResult(0, "READY is already high when EN rises", details)
+    ready_rise = first_edge(time, ready, level, "rising", enable_rise, high_until)
+    if ready_rise is None:
+        return FunctionResult(0, "READY never rises", details)
+    details["ready_ns"] = (ready_rise - enable_rise) * 1e9
+    ready_fall = first_edge(time, ready, level, "falling", ready_rise, high_until)
+    if ready_fall is not None:
+        details["ready_fall_ns"] = (ready_fall - enable_rise) * 1e9
+        return FunctionResult(0, f"READY falls again {details['ready_fall_ns']:.2f} ns after EN", details)
+
+    # Take the reference frequency
+    moment = enable_rise + reference_delay
+    try:
+        reference_hz, _, window_end = reference_frequency(time, signal, moment, reference_cycles)
+    except RecordTooShort:
+        raise
+    except WaveformError as error:
+        return FunctionResult(0, f"no steady oscillation {reference_delay * 1e9:.0f} ns after EN ({error})", details)
+    if window_end > high_until:
+        raise WaveformError(
+            f"EN falls at {high_until * 1e9:.2f} ns, inside the reference window ending at {window_end * 1e9:.2f} ns"
+        )
+    details["reference_hz"] = reference_hz
+
+    # Check that the frequency settled before READY
+    settle = settling_moment(time, signal, reference_hz, enable_rise, window_end, tolerance)
+    details["settle_ns"] = (settle - enable_rise) * 1e9
+    if settle > ready_rise:
+        return FunctionResult(
+            0,
+            f"READY rises {details['ready_ns']:.2f} ns after EN, before the frequency settles at"
+            f" {details['settle_ns']:.2f} ns",
+            details,
+        )
+
+    # Check the LO just after READY
+    stop = ready_rise + (reference_cycles + 0.5) / reference_hz
+    if stop > high_until:
+        raise RecordTooShort(f"record holds less than {reference_cycles} cycles after READY at {ready_rise * 1e9:.2f} ns")
+    try:
+        quadrature = measure_quadrature(time, *phases, ready_rise, stop, min_cycles=reference_cycles // 2)
+    except WaveformError as error:
+        return FunctionResult(0, f"no quadrature LO when READY rises ({error})", details)
+    details.update(lead_deg=quadrature.lead_deg, frequency_hz=quadrature.frequency_hz, swings=quadrature.swings)
+    fault = lo_fault(quadrature, min_swing, frequency_range, lead_range, " at READY")
+    if fault:
+        return FunctionResult(0, fault, details)
+    return FunctionResult(1, "READY rises with the LO valid", details)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.wake",
-        description="Print wake_ns (the later of the two wake-ups) and function of a wake bench waveform.",
+        description="Print wake_ns (the later of the two wake-ups) and function of a wake bench waveform,"
+        " or with --single the wake-up and the LO at READY of a run with one wake-up.",
     )
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--en", default="v(en)")
@@ -369,6 +466,7 @@ def main(argv=None):
     parser.add_argument("--qn", default="v(lo_qn)")
     parser.add_argument("--freq-p", help="positive node for the cycle frequency (default --ip)")
     parser.add_argument("--freq-n", help="negative node for the cycle frequency (default --in)")
+    parser.add_argument("--single", action="store_true", help="the run holds one wake-up: print wake_ns and lo_at_ready")
     parser.add_argument("--device-pairs", help="largest voltages between the core nets, written by the bench")
     parser.add_argument("--netlist", default="cells.spice", help="netlist that holds the core (with --device-pairs)")
     parser.add_argument("--cell", default="qvco_core", help="cell whose devices are checked (with --device-pairs)")
@@ -385,31 +483,24 @@ def main(argv=None):
     except WaveformError as error:
         print(f"wake: error: {error}", file=sys.stderr)
         return 1
-    status = 0
 
-    # Measure both wake-ups, the second against the first one's frequency
+    # Measure the wake-ups
+    status = 0
     try:
-        first = wake_time(wave.time, enable, ready, *pair)
-        print(
-            f"wake: first READY at {first.ready_ns:.2f} ns, frequency settled at {first.settle_ns:.2f} ns,"
-            f" reference {first.reference_hz / 1e9:.5f} GHz"
-        )
-        level = logic_level(enable, "EN")
-        fall = first_edge(wave.time, enable, level, "falling", first.enable_s)
-        if fall is None:
-            raise WaveformError("EN never falls, so the run holds no second wake-up")
-        second = rewake_time(wave.time, enable, ready, *pair, first.reference_hz, fall)
-        print(f"wake: second READY at {second.ready_ns:.2f} ns, frequency settled at {second.settle_ns:.2f} ns")
-        print(f"wake_ns = {max(first.wake_ns, second.wake_ns):.3f}")
+        print_wake_time(wave, enable, ready, pair, options.single)
     except WaveformError as error:
         print(f"wake: error: {error}", file=sys.stderr)
         status = 1
 
-    # Judge the function
+    # Judge the LO
+    if options.single:
+        name, judge = "lo_at_ready", ready_with_lo
+    else:
+        name, judge = "function", function_figure
     try:
-        function = function_figure(wave.time, enable, ready, *phases, frequency_pair=pair)
-        print(f"wake: function {'holds' if function.figure else 'fails'}, {function.reason}")
-        print(f"function = {function.figure}")
+        verdict = judge(wave.time, enable, ready, *phases, frequency_pair=pair)
+        print(f"wake: {name} {'holds' if verdict.figure else 'fails'}, {verdict.reason}")
+        print(f"{name} = {verdict.figure}")
     except WaveformError as error:
         print(f"wake: error: {error}", file=sys.stderr)
         status = 1
@@ -425,6 +516,25 @@ def main(argv=None):
     return status
 
 
+def print_wake_time(wave, enable, ready, pair, single):
+    """Print wake_ns: of the one wake-up, or the later of two, the second against the first one's frequency."""
+    first = wake_time(wave.time, enable, ready, *pair)
+    print(
+        f"wake: {'' if single else 'first '}READY at {first.ready_ns:.2f} ns, frequency settled at"
+        f" {first.settle_ns:.2f} ns, reference {first.reference_hz / 1e9:.5f} GHz"
+    )
+    if single:
+        print(f"wake_ns = {first.wake_ns:.3f}")
+        return
+    level = logic_level(enable, "EN")
+    fall = first_edge(wave.time, enable, level, "falling", first.enable_s)
+    if fall is None:
+        raise WaveformError("EN never falls, so the run holds no second wake-up")
+    second = rewake_time(wave.time, enable, ready, *pair, first.reference_hz, fall)
+    print(f"wake: second READY at {second.ready_ns:.2f} ns, frequency settled at {second.settle_ns:.2f} ns")
+    print(f"wake_ns = {max(first.wake_ns, second.wake_ns):.3f}")
+
+
 def largest_device_voltage(pairs_file, netlist_file, cell, shown=5):
     """Print the devices of ``cell`` with the largest terminal voltages and return the largest."""
     texts = []
@@ -438,7 +548,7 @@ def largest_device_voltage(pairs_file, netlist_file, cell, shown=5):
     pairs = parse_pairs(texts[0], source=pairs_file)
     devices = cell_devices(texts[1], cell)
     results = device_voltages(devices, pairs)
-    print(f"wake: {len(devices)} devices of {cell}, largest terminal voltages over both wake-ups:")
+    print(f"wake: {len(devices)} devices of {cell}, largest terminal voltages over the run:")
     for result in results[:shown]:
         print(f"wake:   {result.describe()}")
     return results[0].volts

@@ -3,6 +3,7 @@
 module wake_sequencer (
     input  logic refclk,
     input  logic en,
+    input  logic bias_ok,
     input  logic det,
     output logic bias_en,
     output logic fast_charge,
@@ -10,62 +11,73 @@ module wake_sequencer (
     output logic ready
 );
 
-    // Gray code keeps every transition to one flop
+    // Gray code keeps every step of the wake-up to one flop
     typedef enum logic [1:0] {
         WAIT  = 2'b00,
         COUNT = 2'b01,
         ON    = 2'b11
     } state_t;
 
-    logic       en_meta;
-    logic       en_sync;
-    logic       sync_seen;
+    logic       live;
+    logic       ok_meta;
+    logic       ok_sync;
+    logic       ok_seen;
     logic       charge_done;
     logic [1:0] count;
     (* fsm_encoding = "none" *) state_t state;
 
-    // Every flop is cleared while en is low. The clear is released
-    // asynchronously to refclk, and only the synchroniser sees that release,
-    // because every other flop holds its reset value until en_sync has risen.
+    // Every flop is cleared while EN or BIAS_OK is low, so a lost bias
+    // drops READY and restarts the fast charge at once. Its release is
+    // asynchronous to refclk, and only ok_meta, the first synchroniser stage,
+    // sees a changing input there. Every other flop keeps its reset value
+    // until ok_sync has risen, so the release needs no timing.
+    assign live = en && bias_ok;
 
-    // Synchronise en
-    always_ff @(posedge refclk or negedge en) begin
-        if (!en) begin
-            en_meta <= 1'b0;
-            en_sync <= 1'b0;
+    // Synchronise the release of the bias
+    // ok_meta loads bias_ok, which is high whenever the clear is off, rather
+    // than a constant that would need a tie cell.
+    always_ff @(posedge refclk or negedge live) begin
+        if (!live) begin
+            ok_meta <= 1'b0;
+            ok_sync <= 1'b0;
         end else begin
-            en_meta <= 1'b1;
-            en_sync <= en_meta;
+            ok_meta <= bias_ok;
+            ok_sync <= ok_meta;
         end
     end
 
     // Hold fast charge two cycles past the synchroniser
-    always_ff @(posedge refclk or negedge en) begin
-        if (!en) begin
-            sync_seen   <= 1'b0;
+    always_ff @(posedge refclk or negedge live) begin
+        if (!live) begin
+            ok_seen     <= 1'b0;
             charge_done <= 1'b0;
         end else begin
-            sync_seen   <= en_sync;
-            charge_done <= sync_seen;
+            ok_seen     <= ok_sync;
+            charge_done <= ok_seen;
         end
     end
 
-    // Wait for det, then count four cycles
-    always_ff @(posedge refclk or negedge en) begin
-        if (!en) begin
+    // Wait for det with the bias there, then count four cycles of det
+    always_ff @(posedge refclk or negedge live) begin
+        if (!live) begin
             state <= WAIT;
             count <= 2'd0;
         end else begin
             case (state)
                 WAIT: begin
                     count <= 2'd0;
-                    if (en_sync && det)
+                    if (ok_sync && det)
                         state <= COUNT;
                 end
                 COUNT: begin
-                    count <= count + 2'd1;
-                    if (count == 2'd3)
-                        state <= ON;
+                    if (!det) begin
+                        state <= WAIT;
+                        count <= 2'd0;
+                    end else begin
+                        count <= count + 2'd1;
+                        if (count == 2'd3)
+                            state <= ON;
+                    end
                 end
                 ON: begin
                     count <= 2'd0;
@@ -78,14 +90,14 @@ module wake_sequencer (
         end
     end
 
-    // Gate the outputs with en
-    // en falls ahead of the asynchronous clears, which keeps every output
-    // free of glitches while the flops reset.
+    // Gate the outputs with EN and BIAS_OK
+    // Both fall ahead of the asynchronous clears that they cause, which keeps
+    // every output free of glitches while the flops reset.
     always_comb begin
         bias_en     = en;
         fast_charge = en && !charge_done;
-        det_clk_en  = en && en_sync && (state != ON);
-        ready       = en && (state == ON);
+        det_clk_en  = live && ok_sync && (state != ON);
+        ready       = live && (state == ON);
     end
 
 endmodule

@@ -99,13 +99,17 @@ xrx_bank1b bank1_b bias_up_b bank1_d VDDD VSSA tq_nor2 wn=2 wp=8
 xrx_bank2a BANK2 bias_en bank2_b VDDD VSSA tq_nand2 wn=0.5 wp=1
 xrx_bank2b bank2_b bias_up_b bank2_d VDDD VSSA tq_nor2 wn=2 wp=8
 
-* Detector decision, forced low until the bias reports its reference
-xdet_gate det bias_ok det_n VDDD VSSA tq_nand2 wn=1 wp=1
-xdet_inv det_n det_d VDDD VSSA tq_inv wn=0.5 wp=1
+* Detector decision and BIAS_OK received on VDDD
+* BIAS_OK is asynchronous and goes through the sequencer's synchroniser. The decision
+* changes only while the gated REFCLK is low, so the sequencer samples it directly.
+xdet_rx1 det det_n VDDD VSSA tq_inv wn=1 wp=1
+xdet_rx2 det_n det_d VDDD VSSA tq_inv wn=0.5 wp=1
+xok_rx1 bias_ok ok_n VDDD VSSA tq_inv wn=0.5 wp=1
+xok_rx2 ok_n ok_d VDDD VSSA tq_inv wn=0.5 wp=1
 
 * Sequencer between its bridges
-abridge_in [refclk_g en_d det_d] [seq_refclk seq_en seq_det] seq_adc
-aseq [seq_refclk seq_en seq_det] [seq_bias_en seq_fast seq_clken seq_ready] wake_seq
+abridge_in [refclk_g en_d ok_d det_d] [seq_refclk seq_en seq_ok seq_det] seq_adc
+aseq [seq_refclk seq_en seq_ok seq_det] [seq_bias_en seq_fast seq_clken seq_ready] wake_seq
 abridge_out [seq_bias_en seq_fast seq_clken seq_ready] [bias_en_o fast_o clken_o ready_o] seq_dac
 .model seq_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
 .model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import wake
-from measure.wake import RecordTooShort, function_figure, rewake_time, wake_time
+from measure.wake import RecordTooShort, function_figure, ready_with_lo, rewake_time, wake_time
 from measure.waveform import WaveformError, write_wrdata
 
 FREQUENCY = 2.44e9
@@ -288,3 +288,75 @@ def test_command_with_missing_column(tmp_path, capsys):
     captured = capsys.readouterr()
     assert figures(captured.out) == {}
     assert "no vector" in captured.err
+
+
+# One wake-up whose oscillation starts late: EN at 10 ns, oscillation from 150 ns
+
+LATE = dict(ready=(350e-9,), start=150e-9, swings=(1.6, 1.6, 1.6, 1.6), lead_deg=90.0, stop=700e-9)
+
+
+def late_run(**changes):
+    setting = dict(LATE, **changes)
+    time = uneven_time(setting["stop"], step=PERIOD / 40)
+    enable = logic(time, [10e-9])
+    ready = logic(time, list(setting["ready"]))
+    if setting["start"] is None:
+        amplitude = np.zeros_like(time)
+        phase = 2 * np.pi * FREQUENCY * time
+    else:
+        amplitude = envelope(time, setting["start"])
+        phase = chirp_phase(time, setting["start"])
+    phases = lo_phases(time, phase, amplitude, setting["swings"], setting["lead_deg"])
+    return time, enable, ready, *phases
+
+
+LATE_CASES = {
+    "ready after settling": ({}, 1, "valid"),
+    "ready just after settling": ({"ready": (255e-9,)}, 1, "valid"),
+    "ready before settling": ({"ready": (235e-9,)}, 0, "before the frequency settles"),
+    "ready with no oscillation": ({"start": None}, 0, "no steady oscillation"),
+    "ready never rises": ({"ready": ()}, 0, "READY never rises"),
+    "ready falls again": ({"ready": (350e-9, 500e-9)}, 0, "READY falls again"),
+    "small swing on qp": ({"swings": (1.6, 1.6, 0.9, 1.6)}, 0, "qp swings 0.9"),
+    "Q leads": ({"lead_deg": -90.0}, 0, "I leads Q by -90"),
+}
+
+
+@pytest.mark.parametrize("case", list(LATE_CASES))
+def test_ready_with_lo(case):
+    changes, figure, reason = LATE_CASES[case]
+    result = ready_with_lo(*late_run(**changes))
+    assert (result.figure, case) == (figure, case), result.reason
+    assert reason in result.reason
+
+
+def test_ready_with_lo_details():
+    result = ready_with_lo(*late_run())
+    assert result.details["ready_ns"] == pytest.approx(340.0, abs=0.01)
+    assert result.details["settle_ns"] == pytest.approx(140.0 + SETTLE * 1e9, abs=0.3)
+    assert result.details["lead_deg"] == pytest.approx(90.0, abs=0.2)
+
+
+def test_ready_with_lo_raises_on_short_or_wrong_run():
+    with pytest.raises(RecordTooShort):
+        ready_with_lo(*late_run(stop=612e-9))
+    time, _, ready, *phases = late_run()
+    with pytest.raises(WaveformError, match="EN never"):
+        ready_with_lo(time, np.zeros_like(time), ready, *phases)
+
+
+def test_command_single(tmp_path, capsys):
+    write_wrdata(tmp_path / "late.txt", NAMES, late_run())
+    assert wake.main([str(tmp_path / "late.txt"), "--single"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert sorted(printed) == ["lo_at_ready", "wake_ns"]
+    assert float(printed["wake_ns"]) == pytest.approx(340.0, abs=0.01)
+    assert printed["lo_at_ready"] == "1"
+
+
+def test_command_single_ready_early(tmp_path, capsys):
+    write_wrdata(tmp_path / "late.txt", NAMES, late_run(ready=(200e-9,)))
+    assert wake.main([str(tmp_path / "late.txt"), "--single"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["lo_at_ready"] == "0"
+    assert float(printed["wake_ns"]) == pytest.approx(140.0 + SETTLE * 1e9, abs=0.3)
