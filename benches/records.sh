@@ -44,6 +44,9 @@ mkdir -p "$(dirname "$record")"
 
     # Whole macro once, at the crossing with the least bias and swing margin
     run build/signoff/crossings/wake wake --corner ss_cold_rclow
+
+    # Late IREF once, at the crossing where BIAS_OK rises soonest
+    run build/signoff/crossings/late_iref late_iref --corner ff_hot_vdda_high
     ;;
   mismatch)
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8

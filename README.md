@@ -7,7 +7,7 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
             ▲ bias_en, fast_charge
             │
  REFCLK ─► wake_sequencer (d_cosim) ─► ready ─► AND EN ─► READY
- EN ─────►   ▲ det AND BIAS_OK         │ det_clk_en AND NOT REFCLK
+ EN ─────►   ▲ det, BIAS_OK            │ det_clk_en AND NOT REFCLK
              │                         ▼
          strongarm ◄── amp_detector ◄── IP IN QP QN (tank nodes)
                                         │
@@ -48,7 +48,7 @@ The model, the logic bench and the flow rows are not measured yet. signoff/pendi
 | --- | --- | --- |
 | VDDA, VSSA | supply | Analog supply, 1.71 to 1.89 V |
 | VDDD | supply | Supply of the sequencer interface gates, 1.71 to 1.89 V |
-| IREF | input | 20 uA reference current into the macro, off in power-down |
+| IREF | input | 20 uA reference current into the macro, off in power-down, present within 20 ns of EN for the 250 ns wake-up |
 | REFCLK | input | 40 MHz reference clock |
 | EN | input | Enable, asynchronous to REFCLK, low for power-down |
 | READY | output | High while I/Q are valid, falls with EN through a gate |
@@ -56,11 +56,17 @@ The model, the logic bench and the flow rows are not measured yet. signoff/pendi
 | BANK0 to BANK2 | input | Static capacitor bank code |
 | LO_IP, LO_IN, LO_QP, LO_QN | output | Mixer gate drives, held low in power-down |
 
+## Wake-up
+
+EN releases the bias at once. The bias cell raises BIAS_OK once it mirrors IREF, 18 to 23 ns after both EN and IREF are there. The sequencer synchronises BIAS_OK to REFCLK, keeps the fast charge on until two REFCLK cycles after that, and clocks the comparator on each falling REFCLK edge from then on. READY rises after the detector has seen the LO on five rising edges in a row. It falls at once when EN or BIAS_OK falls, and a new wake-up then starts from the beginning.
+
+The 250 ns wake-up of the specification holds when IREF arrives within 20 ns of EN, which is the case of the wake bench's second wake-up. IREF may arrive later, or go away and come back while EN is high. READY then rises about 200 ns after IREF arrives, and only with the LO valid: with IREF 129 ns after EN it rose 195.6 ns after IREF at all four corners, with the frequency settled and every mixer gate swinging (late_iref bench, signoff sim on 2026-12-24, and at ff_hot in CI). In general READY follows IREF by the time BIAS_OK takes, two REFCLK edges for the synchroniser, one period for the comparator's decision and its sample, and four counted periods, plus one period more where the LO crosses the detector threshold after the first decision.
+
 You select the bank code that covers the band at your corner. The benches find it the same way, from the frequency at three settings: code 7 and code 0 at VTUNE 0, and code 0 at 1.8 V. At the four corners the code with the widest margin was 2 (ss_cold, ss_hot), 4 (tt) and 5 (ff_hot).
 
 ## Using the project
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice 45 with its vlnggen script, Verilator, Magic, Netgen and KLayout, and Python 3 with its venv module. The PDK is sky130A under $PDK_ROOT. make builds a Python environment under build/venv from requirements.txt (numpy, pytest, from PyPI), and the tests, the posts and the command benches run in it.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen and KLayout, GNU time, and Python 3 with its venv module. The sequencer's flow runs the stock OpenROAD-flow-scripts in $FLOW_HOME on the platform sky130hd. The PDK is sky130A under $PDK_ROOT. make builds a Python environment under build/venv from requirements.txt (numpy, pytest, from PyPI), and the tests, the posts and the command benches run in it.
 
 Build everything and run the typical wake-up of the whole macro:
 
@@ -109,7 +115,8 @@ The times are the wall times of single runs at ff_hot (damped at tt) in that sig
 | spice/ | ticquad (the macro with its interface gates) and tank_inductor |
 | rtl/ | wake_sequencer and its d_cosim wrapper |
 | layout/ | Magic scripts: the drawn QVCO core and its extraction |
-| benches/ | ngspice decks, the command benches and the records script |
+| benches/ | ngspice decks, the command benches, the sequencer's testbench and reset test (logic/) and the records script |
+| flow/ | Settings, constraints and timing script of the sequencer's stock OpenROAD flow |
 | measure/ | Measurement code: quadrature, wake-up time, device voltages, phase noise estimate |
 | signoff/ | Sign-off configurations, the locked limits, the open items, and in offline/ the configurations of the records |
 | mk/ | Make rules of the d_cosim library and the layout |
