@@ -188,7 +188,9 @@ CI time
    also retired the 32 runs of quad_units, the coupling fault is judged on the drawn core's own
    bench, whose runs take about a minute, and .ci/run signs off the drawn core beside the
    macro. The whole of .ci/run then took 2074 s, and 1800 s in the CI run of e324bb4, with the
-   varactor terminal capacitance added. Two cuts were tried and left out: reltol 3e-4
+   varactor terminal capacitance added. The late-IREF wake-up, the logic bench, the reset test
+   and the stock flow of the sequencer added about 8 minutes of runs, and .ci/run took 1945 s
+   in the CI run of dc0e16f. Two cuts were tried and left out: reltol 3e-4
    (Time step at the comparator clock), and a quadrature window of 60 to 74.5 ns in place of
    80 to 99.5 ns, which read up to 0.34 deg lower at ss_cold, where the lock is still settling
    (the same runs measured over both windows, signoff sim of the quad bench at ss_cold and
@@ -332,6 +334,18 @@ Filter passes at a low VDDD
    hvt because the fast copy sits at VDDA outside FAST, and a 2 um hvt pfet leaks 9 pA there at
    ff, 85 C, against 134 nA for the 12 um standard pfet tried before. The same bench then reads
    47.0 ns at that crossing (single ngspice runs of the bias deck, 2026-12-23).
+
+Tail overshoot at high VDDA on the extracted core (open)
+   With the bias bench on the extracted core, the crossing ff, 85 C, VDDA 1.89 V, VDDD 1.71 V
+   with low resistors and capacitors reads bias_start 51.12 ns against the 50 ns row (make
+   crossings, 2026-12-24, at 5a51146), where the schematic read 47.1 ns at b976dc5. The tail
+   current now rises through the band and overshoots by 2.8% about 45 ns after release, then
+   re-enters the 2% band at 51 ns and sits 0.5% high until FAST falls. The longer fast charge
+   of the repaired sequencer is not the cause, because the same run with FAST of 75 ns reads
+   51.0 ns. Three widths of the VTAIL pass pfet were tried at that crossing: 16 um gave 52.08 ns,
+   6 um 50.88 ns and 4 um 50.58 ns, so the pfet half of the pass is not what sets the
+   overshoot. The row stays open at this crossing, listed in signoff/pending. The four CI
+   corners read 34.9 to 43.4 ns.
 
 Bias testbench load
    The cores start oscillating from the bias step, and 1 ns averages of their supply current

@@ -8,8 +8,9 @@ with the result it gave. Rows 1 to 18 give the results of the ``signoff run
 signoff/ticquad.toml`` inside ``.ci/run`` on a clean clone of commit 3fc1cd6, on 2026-12-22, and
 rows 19 to 26, the repairs found when the first circuit was read, those of the same run on commit
 7fa9011, on 2026-12-23, on the schematic, unless another run is named. The macro's benches
-have run on the extracted core since commit 3534810, and the README gives the figures of the
-same run on commit e324bb4.
+have run on the extracted core since commit 3534810. Rows 27 and 28, the repairs found when the
+drawn core was read, give the same run on commit dc0e16f, on 2026-12-24, whose figures the
+README gives too.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +114,8 @@ same run on commit e324bb4.
      - The whole of .ci/run, fault included, took 137 CPU minutes (18.6 minutes on 8 cores).
        With the core extracted, the CI run of 6d210d2 ran past its 7200 s limit; with the varactors
        written with vm, which ngspice runs about three times faster, and the coupling fault on
-       the drawn core's bench, the whole of .ci/run took 1800 s at e324bb4 (design notes, CI
+       the drawn core's bench, the whole of .ci/run took 1800 s at e324bb4, and 1945 s at dc0e16f
+       with the late-IREF wake-up, the logic bench and the flow added (design notes, CI
        time).
    * - 15
      - high

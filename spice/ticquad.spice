@@ -102,6 +102,8 @@ xrx_bank2b bank2_b bias_up_b bank2_d VDDD VSSA tq_nor2 wn=2 wp=8
 * Detector decision and BIAS_OK received on VDDD
 * BIAS_OK is asynchronous and goes through the sequencer's synchroniser. The decision
 * changes only while the gated REFCLK is low, so the sequencer samples it directly.
+* xdet_rx1 keeps the comparator's load of the NAND input it replaced, as in the det_offset
+* bench; the others drive only the bridges and are minimum
 xdet_rx1 det det_n VDDD VSSA tq_inv wn=1 wp=1
 xdet_rx2 det_n det_d VDDD VSSA tq_inv wn=0.5 wp=1
 xok_rx1 bias_ok ok_n VDDD VSSA tq_inv wn=0.5 wp=1

@@ -18,29 +18,33 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit e324bb4, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit dc0e16f, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
 | Row | Limit | Worst figure | Where |
 | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner |
 | Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 12.6 MHz | ff_hot |
-| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.5 dBc/Hz | ff_hot |
-| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.8 to 93.0 deg | ss_hot |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.2 deg | tt |
+| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.3 dBc/Hz | ff_hot |
+| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 91.0 to 93.1 deg | ss_hot |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.9 to 93.4 deg | tt |
 | I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.6 to 92.8 deg | ss_hot |
-| Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ff_hot |
+| Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ss_hot |
 | Power-down VDDA current, IREF off | at most 1 uA | 0.062 uA | ff_hot |
 | Active VDDA power | at most 22 mW | 13.98 mW | tt |
 | Smallest swing at the mixer gates | at least 1.4 Vpp | 1.68 Vpp | ss_hot |
-| Bias release to tail within 2% | at most 50 ns | 43.3 ns | ss_cold |
-| Wake-up, stretch | 160 ns | 201.6 ns, missed | ff_hot |
-| Phase noise, stretch | -112 dBc/Hz | -114.5 dBc/Hz | ff_hot |
+| Bias release to tail within 2% | at most 50 ns | 43.4 ns | ss_cold |
+| Sequencer testbench, failed checks | 0 | 0 | RTL in Icarus |
+| Sequencer reset test, unknown outputs | 0 | 0 | RTL in Icarus |
+| Sequencer through the stock flow, routing and DRC violations | 0 | 0 | sky130hd |
+| Sequencer worst setup or hold slack, 5% derate | at least 0 ns | 0.635 ns (slow), 0.154 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 |
+| Wake-up, stretch | 160 ns | 201.6 ns, missed | ss_hot |
+| Phase noise, stretch | -112 dBc/Hz | -114.3 dBc/Hz | ff_hot |
 
 The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). Until commit 47212ab the extraction wrote m = 140, which gives all 140 units the draw of one unit, and in the CI run of 3534810 the quadrature_mismatch row read 83.4 to 104.7 deg (design notes, Layout).
 
-Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; VDDD current in power-down with REFCLK running, 0.85 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench and one wake-up at eight crossings of the supply, temperature, process and passive ranges, and every row was met (runs/crossings.txt, commit b976dc5, with the core on its schematic and estimated wire loads).
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and over a wake-up with IREF 129 ns after EN, 1.923 V (run at ff_hot only) (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
 
-The model, the logic bench and the flow rows are not measured yet. signoff/pending lists them with every other open item, and CI prints it.
+The model and its agreement row are not built yet. signoff/pending lists them with every other open item, and CI prints it. The planted faults were caught in the same run: the count that ignores det fails logic_bench, and the two coupling faults of the drawn core fail its LVS and its quadrature row.
 
 ## Ports
 
@@ -82,30 +86,33 @@ Run the tests:
 
 Three records are made outside CI, each with the commit and date of its run:
 
-- `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, and the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, into runs/crossings.txt.
-- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-24 (commit 69230e7): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot (the largest, 94.575 deg, at ss_cold, VTUNE 0, sample 13), with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.78 deg; the smallest swing at the mixer gates 1.676 Vpp (ss_cold); wake 176.62 to 176.63 ns over the 8 seeds at ss_hot, a sigma of 0.0024 ns, with function 1 in each. Every row of the record was met.
+- `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, and the late_iref bench once at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V, where BIAS_OK rises soonest, into runs/crossings.txt. In its record READY rose 195.6 ns after the late IREF with the LO valid, and with no IREF the comparator never decided 1 at any crossing.
+- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-24 (commit 69230e7): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot (the largest, 94.575 deg, at ss_cold, VTUNE 0, sample 13), with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.78 deg; the smallest swing at the mixer gates 1.676 Vpp (ss_cold); wake 176.62 to 176.63 ns over the 8 seeds at ss_hot, a sigma of 0.0024 ns, with function 1 in each. Every row of the record was met. That record was made before the sequencer waited for BIAS_OK, and has not been made again since.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
 `CORES=N` limits the first two to N cores.
 
 ## Benches
 
-| Bench | Form | Content | Wall time a run | Runs in CI |
-| --- | --- | --- | --- | --- |
-| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 12 min | 4 |
-| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.8 min | 48 |
-| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 4.6 min | 4 |
-| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 19 min | 4 |
-| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 8 s | 4 |
-| bias | deck | Bias release with fast charge, tail current settling | 21 s | 4 |
-| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 27 s | 8 |
-| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 22 s | 16 |
-| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 51 s | 4 |
-| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 6 s | 4 |
-| seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | under 1 s | 1 |
-| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 56 s | 4, and 4 under the planted coupling fault |
+| Bench | Form | Content | Wall time a run | Runs in CI | CPU minutes in CI |
+| --- | --- | --- | --- | --- | --- |
+| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.8 min | 48 | 75 |
+| pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 18 min | 4 | 68 |
+| wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 12 min | 4 | 44 |
+| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 5.0 min | 4 | 18 |
+| late_iref | deck with post | Bank search, then one wake-up with IREF 129 ns after EN, the LO at READY and the core's device voltages | 5.9 min | 1 | 6 |
+| damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 20 s | 16 | 5 |
+| core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 62 s | 4, and 4 under the planted coupling fault | 4, and about 4 |
+| det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 47 s | 4 | 3 |
+| noiref | deck | Wake-up with no IREF and a comparator offset of each sign | 21 s | 8 | 3 |
+| flow | command | The sequencer through the stock OpenROAD flow on sky130hd, then timed at the slow and fast Liberty corners | 61 s | 1 | 1 |
+| bias | deck | Bias release with fast charge, tail current settling | 17 s | 4 | 1 |
+| sleep | deck | Power-down VDDA and VDDD current, LO levels, REFCLK running | 8 s | 4 | 0.5 |
+| clock_gate | deck | Gated REFCLK pulses over 24 EN phases | 6 s | 4 | 0.4 |
+| logic | command | Self-checking sequencer testbench around a model of the analog side, and the reset test, in Icarus | under 1 s | 1, and 1 under the planted logic fault | under 0.1 |
+| seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | under 1 s | 1 | under 0.1 |
 
-The times are the wall times of single runs at ff_hot (damped at tt) in that sign-off run, one thread each, with eight runs at once on an 8-core machine, taken from the run folders' file times. The whole of `.ci/run`, with both planted faults, took 1800 s on 8 cores; the runs of the macro's benches add up to about 228 minutes.
+The times are those of the sign-off run above, taken from the run folders' file times: the longest single run of each bench, and the sum over its runs, one thread each, with eight runs at once on an 8-core machine. The runs add up to about 231 minutes. The whole of `.ci/run`, with the three planted faults, took 1945 s on 8 cores and 226 CPU minutes of user and system time.
 
 ## Layout of the tree
 
