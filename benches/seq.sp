@@ -16,7 +16,8 @@ ven en_drive 0 pwl(0 0
 ren en_drive en 50
 cen en 0 20f
 
-* BIAS_OK 16 ns after each EN rise, as the bias cell gives it at ff, 85 C, low with EN
+* BIAS_OK 16 ns after each EN rise, a little sooner than the bias cell's 17.7 ns at ff, 85 C,
+* and low with EN
 vok ok_drive 0 pwl(0 0
 + 64.925n 0 65.075n {vddd} 309.925n {vddd} 310.075n 0
 + 366.925n 0 367.075n {vddd} 575.925n {vddd} 576.075n 0

@@ -56,19 +56,8 @@ set numdgt=12
 save v(vdda) v(en) v(ready) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.vtail) i(vprobe)
 save v(xdut.rect) v(xdut.thr)
 
-* Core nets by their schematic names, and the vectors that carry them in this deck
-* VSSA is the deck's ground, which joins both lists after the run.
-set core_nets = ( vdda vtail vbp vvar vtune bank0 bank1 bank2 ip in qp qn
-+ bb0 bb1 bb2 spi sni gpi gni vai vbi x0i y0i x1i y1i x2i y2i
-+ spq snq gpq gnq vaq vbq x0q y0q x1q y1q x2q y2q )
-set core_probes = ( v(vdda_macro) v(xdut.vtail) v(xdut.vbp) v(xdut.vvar) v(vtune_pin)
-+ v(xdut.bank0_d) v(xdut.bank1_d) v(xdut.bank2_d) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
-+ v(xdut.xcore.bb0) v(xdut.xcore.bb1) v(xdut.xcore.bb2) v(xdut.xcore.spi) v(xdut.xcore.sni)
-+ v(xdut.xcore.gpi) v(xdut.xcore.gni) v(xdut.xcore.vai) v(xdut.xcore.vbi)
-+ v(xdut.xcore.x0i) v(xdut.xcore.y0i) v(xdut.xcore.x1i) v(xdut.xcore.y1i) v(xdut.xcore.x2i) v(xdut.xcore.y2i)
-+ v(xdut.xcore.spq) v(xdut.xcore.snq) v(xdut.xcore.gpq) v(xdut.xcore.gnq) v(xdut.xcore.vaq) v(xdut.xcore.vbq)
-+ v(xdut.xcore.x0q) v(xdut.xcore.y0q) v(xdut.xcore.x1q) v(xdut.xcore.y1q) v(xdut.xcore.x2q) v(xdut.xcore.y2q) )
-save $core_probes
+* Core nets and their probes
+source $ROOT/benches/core_probes.ngs
 
 * Find the bank code that covers the band, with EN at the start
 alterparam en1=0.5n
@@ -109,31 +98,6 @@ echo "rect_thr_mv = $&rect_thr_mv"
 wrdata wake.txt v(en) v(ready) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in)
 
 * Write the largest voltage between every two core nets over both wake-ups
-* The post finds each core device by its nets, so extraction may renumber devices.
-let ground = 0 * time
-set core_nets = ( $core_nets vssa )
-set core_probes = ( $core_probes ground )
-let net_count = $#core_nets
-let probe_count = $#core_probes
-echo "core net pairs, largest absolute difference in V" > device_pairs.txt
-if net_count = probe_count
-  let first = 1
-  while first le net_count
-    let second = first + 1
-    while second le net_count
-      set name_a = $core_nets[$&first]
-      set name_b = $core_nets[$&second]
-      set probe_a = $core_probes[$&first]
-      set probe_b = $core_probes[$&second]
-      let pair_max = vecmax(abs($probe_a - $probe_b))
-      echo "$name_a $name_b $&pair_max" >> device_pairs.txt
-      let second = second + 1
-    end
-    let first = first + 1
-  end
-  echo "end" >> device_pairs.txt
-else
-  echo "wake: error, $&net_count core nets against $&probe_count probes"
-end
+source $ROOT/benches/device_pairs.ngs
 .endc
 .end

@@ -242,7 +242,8 @@ Bias lost while EN is high
 
 Wake-up set by the BIAS_OK synchroniser
    The comparator now starts two REFCLK edges after BIAS_OK, which rises 17.7 to 22.6 ns after
-   the bias is released (38.3 to 43.2 ns with IREF 20 ns late, bias bench at the four corners).
+   the bias is released (38.3 to 43.2 ns with IREF 20 ns late, bias bench at the four corners,
+   signoff sim, 2026-12-24).
    On the second wake-up of the wake bench, with EN 1 ns before an edge, that is the edge 76 ns
    after EN, so READY rises 201.6 ns after EN at tt, one REFCLK period later than with the
    comparator clocked from the synchronised EN (176.6 ns in the CI run of e324bb4, whose worst

@@ -42,7 +42,7 @@ Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci
 
 The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). Until commit 47212ab the extraction wrote m = 140, which gives all 140 units the draw of one unit, and in the CI run of 3534810 the quadrature_mismatch row read 83.4 to 104.7 deg (design notes, Layout).
 
-Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and over a wake-up with IREF 129 ns after EN, 1.923 V (run at ff_hot only) (at most 1.95 V, the kit's rating for 1.8 V devices); the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and 1.923 V over a wake-up with IREF 129 ns after EN, which runs at ff_hot only, both at most 1.95 V, the kit's rating for 1.8 V devices; the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
 
 The model and its agreement row are not built yet. signoff/pending lists them with every other open item, and CI prints it. The planted faults were caught in the same run: the count that ignores det fails logic_bench, and the two coupling faults of the drawn core fail its LVS and its quadrature row.
 
@@ -62,7 +62,7 @@ The model and its agreement row are not built yet. signoff/pending lists them wi
 
 ## Wake-up
 
-EN releases the bias at once. The bias cell raises BIAS_OK once it mirrors IREF, 18 to 23 ns after both EN and IREF are there. The sequencer synchronises BIAS_OK to REFCLK, keeps the fast charge on until two REFCLK cycles after that, and clocks the comparator on each falling REFCLK edge from then on. READY rises after the detector has seen the LO on five rising edges in a row. It falls at once when EN or BIAS_OK falls, and a new wake-up then starts from the beginning.
+EN releases the bias at once. The bias cell raises BIAS_OK once it mirrors IREF, 17.7 to 22.6 ns after both EN and IREF are there (bias bench, four corners, in the CI run of dc0e16f). The sequencer synchronises BIAS_OK to REFCLK, keeps the fast charge on until two REFCLK cycles after that, and clocks the comparator on each falling REFCLK edge from then on. READY rises after the detector has seen the LO on five rising edges in a row. It falls at once when EN or BIAS_OK falls, and a new wake-up then starts from the beginning.
 
 The 250 ns wake-up of the specification holds when IREF arrives within 20 ns of EN, which is the case of the wake bench's second wake-up. IREF may arrive later, or go away and come back while EN is high. READY then rises about 200 ns after IREF arrives, and only with the LO valid: with IREF 129 ns after EN it rose 195.6 ns after IREF at all four corners, with the frequency settled and every mixer gate swinging (late_iref bench, signoff sim on 2026-12-24, and at ff_hot in CI). In general READY follows IREF by the time BIAS_OK takes, two REFCLK edges for the synchroniser, one period for the comparator's decision and its sample, and four counted periods, plus one period more where the LO crosses the detector threshold after the first decision.
 
