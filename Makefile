@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling crossings mismatch clean
+.PHONY: all netlist cosim venv test signoff wake-tt kick-scaling crossings mismatch model-curves datasheet-plots clean
 
 all: netlist cosim venv
 
@@ -30,6 +30,7 @@ build:
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Python environment of the tests, posts and command benches
 venv: $(VENV)/installed
@@ -69,6 +70,25 @@ crossings: all
 # Quadrature over 64 seeds at tt and 16 at the slow and fast corners, wake over 8 at ss_hot
 mismatch: all
 	bash benches/records.sh mismatch runs/mismatch.txt $(CORES)
+
+# Model tuning curves at the four corners, from the model bench's fit, recorded in runs/
+model-curves: all
+	bash benches/records.sh model runs/model_curves.txt $(CORES)
+
+# Datasheet plots from the model curves, the mismatch record and a typical wake-up
+DATASHEET_WAKE := build/signoff/datasheet/wake
+
+datasheet-plots: all $(VENV)/plots-installed
+	@test -s runs/model_curves.txt || { echo "datasheet-plots: no runs/model_curves.txt, make model-curves writes it" >&2; exit 1; }
+	signoff sim signoff/ticquad.toml wake --corner tt --out $(DATASHEET_WAKE)
+	$(PYTHON) doc/plot_datasheet.py tuning runs/model_curves.txt doc/datasheet_tuning.png
+	$(PYTHON) doc/plot_datasheet.py quadrature runs/mismatch.txt doc/datasheet_quadrature.png
+	$(PYTHON) doc/plot_datasheet.py wakeup $(DATASHEET_WAKE)/spec/wake/tt/wake.txt doc/datasheet_wakeup.png \
+	  --run "signoff sim signoff/ticquad.toml wake --corner tt at commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+
+$(VENV)/plots-installed: doc/requirements.txt $(VENV)/installed
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	@touch $@
 
 clean:
 	rm -rf build

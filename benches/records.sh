@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Recorded runs outside CI
-# Usage: benches/records.sh crossings|mismatch RECORD [CORES]
+# Usage: benches/records.sh crossings|mismatch|model RECORD [CORES]
 set -uo pipefail
 
 kind=$1
 record=$2
 cores=${3:-$(nproc)}
 config=signoff/offline/$kind.toml
+[ "$kind" = model ] && config=signoff/ticquad.toml
 status=0
 
 # Run one signoff sim and keep all it prints
@@ -47,6 +48,15 @@ mkdir -p "$(dirname "$record")"
 
     # Late IREF once, at the crossing where BIAS_OK rises soonest
     run build/signoff/crossings/late_iref late_iref --corner ff_hot_vdda_high
+    ;;
+  model)
+    # The model bench at the four corners, then the curves of the model fitted at each
+    run build/signoff/model/curves model --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+    for corner in tt ss_cold ss_hot ff_hot; do
+      curves=build/signoff/model/curves/spec/model/$corner/model_curves_mhz.txt
+      echo
+      if [ -s "$curves" ]; then cat "$curves"; else echo "records: no $curves"; status=1; fi
+    done
     ;;
   mismatch)
     run build/signoff/mismatch/wake wake --corner ss_hot --samples 8

@@ -418,6 +418,43 @@ Kickback through unequal filter resistors
    still lags THR on a common-mode step, and the damped bench, whose bias release steps the
    tank common mode, never sets DET over 16 seeds at tt.
 
+Behavioural model
+-----------------
+
+Model fit timed before the varactor gates settled
+   The first fit timed every frequency 60 ns after EN or a kick, as the tuning bench does. At
+   mid-tune the frequency was still moving: the macro at ss, -40 C, code 4, VTUNE 0.9 V read
+   2363.9 MHz at 70 ns and 2382.9 MHz at 290 ns after EN (one run by hand of the model bench's
+   start-up deck, 2026-12-24). As the swing grows it pulls the varactor gates off VVAR, and they
+   return through their 4.9 kohm bias resistors with a time constant of 56 ns at ff, 85 C to
+   104 ns at ss, -40 C, most slowly on the C-V knee. The model bench now starts each point from
+   its operating point with the bias on and the code and VTUNE held, and times it at the end of
+   a run long enough that its frequency moves less than 0.01% in 20 ns (350 ns on the knee),
+   and fails otherwise. Checked once against a 600 ns run at ss, -40 C, the mid-tune point at
+   350 ns was within 0.01%.
+
+Settled frequency by extrapolation
+   Fitting a decaying exponential to the frequency over the first 100 or 150 ns of a run, to
+   save the long runs, gave settled values 0.1% to 0.7% away from those of 400 to 600 ns runs at
+   tt, ss_hot, ss_cold and ff_hot, because the frequency first rises and then falls, with more
+   than one time constant. It was left out.
+
+Time step of the block runs
+   A 20 ps largest step, tried to shorten the long runs, read 0.13% low at ss, -40 C and saved
+   only a tenth of the time, so the block runs keep 5 ps. reltol 3e-4 saved a quarter and moved
+   a 150 ns run at tt by 3 kHz, because the block runs have no bank or clock edge, so they use it.
+
+Symmetric C-V curve at the knee
+   The model describes the varactors with one tanh fitted through VTUNE 0, 0.6, 1.2 and 1.8 V.
+   At ss, -40 C the knee is sharper and lower (its centre fits at 0.70 V with a width of
+   0.18 V, against 0.93 V and 0.26 V at tt), so the model reads 0.69% high at mid-tune, against
+   0.02% at tt and ff_hot (signoff sim of the model bench, 2026-12-24). The row is met, and the
+   tuning curves between the fitted points are the model's and no closer.
+
+Reserved word in Verilog-A
+   A parameter named edge stopped OpenVAF, since edge is a keyword of the language. It is
+   called squaring.
+
 Layout
 ------
 

@@ -70,7 +70,7 @@ You select the bank code that covers the band at your corner. The benches find i
 
 ## Using the project
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen and KLayout, GNU time, and Python 3 with its venv module. The sequencer's flow runs the stock OpenROAD-flow-scripts in $FLOW_HOME on the platform sky130hd. The PDK is sky130A under $PDK_ROOT. make builds a Python environment under build/venv from requirements.txt (numpy, pytest, from PyPI), and the tests, the posts and the command benches run in it.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice 45 with its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen and KLayout, GNU time, and Python 3 with its venv module. The sequencer's flow runs the stock OpenROAD-flow-scripts in $FLOW_HOME on the platform sky130hd. The PDK is sky130A under $PDK_ROOT. make builds a Python environment under build/venv from requirements.txt (numpy, pytest, from PyPI), and the tests, the posts and the command benches run in it. make also compiles the behavioural model, model/ticquad.va, with OpenVAF into build/model/ticquad.osdi. The datasheet's plots need matplotlib, which `make datasheet-plots` installs into the same environment from doc/requirements.txt.
 
 Build everything and run the typical wake-up of the whole macro:
 
@@ -84,13 +84,14 @@ Run the tests:
 
 `make layout` draws the QVCO core with Magic from the kit's device generators (layout/qvco_core.tcl) into build/layout/qvco_core.gds, writes its LVS netlist and its extraction with wiring capacitance, and the same two with each varactor's 140 units written as its model's vm, with the terminal capacitance that vm leaves out added, the pair that every bench of the macro simulates. The layout labels the inner nets that the benches probe, so the extraction keeps the schematic's net names. `make layout-plot` renders doc/qvco_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE).
 
-Three records are made outside CI, each with the commit and date of its run:
+Four records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, and the late_iref bench once at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V, where BIAS_OK rises soonest, into runs/crossings.txt. In its record READY rose 195.6 ns after the late IREF with the LO valid, and with no IREF the comparator never decided 1 at any crossing.
 - `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-24 (commit 69230e7): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot (the largest, 94.575 deg, at ss_cold, VTUNE 0, sample 13), with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.78 deg; the smallest swing at the mixer gates 1.676 Vpp (ss_cold); wake 176.62 to 176.63 ns over the 8 seeds at ss_hot, a sigma of 0.0024 ns, with function 1 in each. Every row of the record was met. That record was made before the sequencer waited for BIAS_OK, and has not been made again since.
+- `make model-curves` runs the model bench at the four corners and records, with all that signoff printed, the frequency of the model fitted at each corner for every bank code at VTUNE 0 to 1.8 V in 0.1 V steps, in runs/model_curves.txt. The datasheet's tuning curves are plotted from it.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
-`CORES=N` limits the first two to N cores.
+`CORES=N` limits the first three to N cores. `make datasheet-plots` runs the wake bench at tt and draws the datasheet's wake-up, tuning and quadrature plots (doc/plot_datasheet.py) from that run, runs/model_curves.txt and runs/mismatch.txt.
 
 ## Benches
 
@@ -121,12 +122,13 @@ The times are those of the sign-off run above, taken from the run folders' file 
 | xschem/ | Leaf schematics: qvco_core, lo_buffer, bias_cell, amp_detector, strongarm, mixer_quad |
 | spice/ | ticquad (the macro with its interface gates) and tank_inductor |
 | rtl/ | wake_sequencer and its d_cosim wrapper |
+| model/ | The behavioural model of the macro in Verilog-A |
 | layout/ | Magic scripts: the drawn QVCO core and its extraction |
 | benches/ | ngspice decks, the command benches, the sequencer's testbench and reset test (logic/) and the records script |
 | flow/ | Settings, constraints and timing script of the sequencer's stock OpenROAD flow |
 | measure/ | Measurement code: quadrature, wake-up time, device voltages, phase noise estimate |
 | signoff/ | Sign-off configurations, the locked limits, the open items, and in offline/ the configurations of the records |
-| mk/ | Make rules of the d_cosim library and the layout |
+| mk/ | Make rules of the d_cosim library, the layout and the model |
 | runs/ | Records made outside CI |
-| doc/ | Design review table, design notes, layout plot and its generator |
+| doc/ | Datasheet, design review table, design notes, the plots and their generators |
 | tests/ | Tests of the measurement code, planted faults |
