@@ -2,13 +2,8 @@
 
 import math
 import sys
-from pathlib import Path
 
-from bench_setup import ROOT, BenchError, block_deck, environment, fail, run_ngspice
-
-sys.path.insert(0, str(ROOT))
-from measure.quadrature import frequency_hz  # noqa: E402
-from measure.waveform import WaveformError, read_wrdata  # noqa: E402
+from bench_setup import BenchError, environment, fail, held_run
 
 INDUCTANCE = 2e-9
 VTUNE = 0.0
@@ -17,30 +12,11 @@ CODES = (0, 1, 2, 4, 7)
 # At VTUNE 0 the varactors sit on the flat of their C-V curve, where the frequency moves
 # less than 0.01% in 20 ns after 80 ns
 STOP = 100e-9
-WINDOW = 10e-9
-WINDOW_GAP = 10e-9
-SETTLED = 1e-4
 
 
 def frequency(settings, code):
     """Return the settled frequency with the code and VTUNE held from the start."""
-    name = f"bank_code{code}"
-    start = STOP - 2 * WINDOW - WINDOW_GAP - 1e-9
-    control = [
-        "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in)",
-        f"tran 5p {STOP:.6e} {start:.6e} 5p",
-        f"wrdata {name}.txt v(ip) v(in)",
-        'echo "BENCH done:1"',
-    ]
-    deck = block_deck(settings, f"ticquad bank code {code} at VTUNE {VTUNE:g} V", code, VTUNE, "\n".join(control))
-    run_ngspice(deck, name, settings["SIGNOFF_DIR"])
-    wave = read_wrdata(Path(settings["SIGNOFF_DIR"]) / f"{name}.txt", min_points=1000)
-    diff = wave.differential("v(ip)", "v(in)")
-    first = frequency_hz(wave.time, diff, STOP - 2 * WINDOW - WINDOW_GAP, STOP - WINDOW - WINDOW_GAP)
-    last = frequency_hz(wave.time, diff, STOP - WINDOW, STOP)
-    print(f"bank: code {code}: {first / 1e6:.3f} then {last / 1e6:.3f} MHz", flush=True)
-    if abs(last / first - 1) > SETTLED:
-        raise BenchError(f"{name}: the frequency moved {abs(last / first - 1) * 100:.4f}% between its last two windows")
+    _, last, _ = held_run(settings, f"bank_code{code}", f"ticquad bank code {code} at VTUNE {VTUNE:g} V", code, VTUNE, STOP)
     return last
 
 
@@ -48,7 +24,7 @@ def main():
     try:
         settings = environment()
         frequencies = {code: frequency(settings, code) for code in CODES}
-    except (BenchError, WaveformError) as error:
+    except BenchError as error:
         return fail(error)
 
     # Weigh each bit against one seventh of the whole bank

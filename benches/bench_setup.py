@@ -7,8 +7,28 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.quadrature import frequency_hz  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata  # noqa: E402
+
 TAG = "BENCH"
 SEARCH_SOURCES = f".include {ROOT / 'benches' / 'band_sources.spice'}"
+MIXER_LOADS = """* Mixer quads as the LO load
+xmix_i lo_ip lo_in rf_p rf_n if_ip if_in 0 mixer_quad
+xmix_q lo_qp lo_qn rf_p rf_n if_qp if_qn 0 mixer_quad
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+rif_ip if_ip 0 1k
+rif_in if_in 0 1k
+rif_qp if_qp 0 1k
+rif_qn if_qn 0 1k
+"""
+
+# Windows of a held run: two of 10 ns at its end, 20 ns apart, whose frequencies must agree
+# within SETTLED
+WINDOW = 10e-9
+WINDOW_GAP = 10e-9
+SETTLED = 1e-4
 
 
 class BenchError(RuntimeError):
@@ -82,16 +102,7 @@ xdut vdda 0 vddd iref refclk en ready vtune_pin bank0 bank1 bank2 lo_ip lo_in lo
 cready ready 0 20f
 .model wake_seq d_cosim(simulation="{library}" delay=300p)
 
-* Mixer quads as the LO load
-xmix_i lo_ip lo_in rf_p rf_n if_ip if_in 0 mixer_quad
-xmix_q lo_qp lo_qn rf_p rf_n if_qp if_qn 0 mixer_quad
-rrf_p rf_p 0 50
-rrf_n rf_n 0 50
-rif_ip if_ip 0 1k
-rif_in if_in 0 1k
-rif_qp if_qp 0 1k
-rif_qn if_qn 0 1k
-
+{MIXER_LOADS}
 {body}
 
 .control
@@ -153,16 +164,7 @@ xdet vdda 0 bias_en vbn ip in qp qn rect thr amp_detector
 xcmp vdda 0 0 rect thr bias_en det strongarm
 cdet det 0 5f
 
-* Mixer quads as the LO load
-xmix_i lo_ip lo_in rf_p rf_n if_ip if_in 0 mixer_quad
-xmix_q lo_qp lo_qn rf_p rf_n if_qp if_qn 0 mixer_quad
-rrf_p rf_p 0 50
-rrf_n rf_n 0 50
-rif_ip if_ip 0 1k
-rif_in if_in 0 1k
-rif_qp if_qp 0 1k
-rif_qn if_qn 0 1k
-
+{MIXER_LOADS}
 * Kick that starts the core from its operating point
 ikick_q qp qn pulse(0 100u 1n 20p 20p 30p 1)
 
@@ -173,6 +175,36 @@ set numdgt=12
 .endc
 .end
 """
+
+
+def held_run(settings, name, title, code, vtune, stop, extra=()):
+    """Run the blocks with code and VTUNE held from the start, and return the run's end.
+
+    The waveform of the last windows and the frequency of the last one come back. Raise
+    BenchError when the last two windows differ by more than SETTLED.
+    """
+    vectors = " ".join(("v(ip)", "v(in)") + tuple(extra))
+    start = stop - 2 * WINDOW - WINDOW_GAP - 1e-9
+    control = [
+        "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+        f"tran 5p {stop:.6e} {start:.6e} 5p",
+        f"wrdata {name}.txt {vectors}",
+        'echo "BENCH done:1"',
+    ]
+    run_ngspice(block_deck(settings, title, code, vtune, "\n".join(control)), name, settings["SIGNOFF_DIR"])
+    try:
+        wave = read_wrdata(Path(settings["SIGNOFF_DIR"]) / f"{name}.txt", min_points=1000)
+        diff = wave.differential("v(ip)", "v(in)")
+        first = frequency_hz(wave.time, diff, stop - 2 * WINDOW - WINDOW_GAP, stop - WINDOW - WINDOW_GAP)
+        last = frequency_hz(wave.time, diff, stop - WINDOW, stop)
+    except WaveformError as error:
+        raise BenchError(f"{name}: {error}") from None
+    drift = abs(last / first - 1)
+    print(f"{name}: {first / 1e6:.3f} then {last / 1e6:.3f} MHz {(WINDOW + WINDOW_GAP) * 1e9:.0f} ns later, "
+          f"at {stop * 1e9:.0f} ns", flush=True)
+    if drift > SETTLED:
+        raise BenchError(f"{name}: the frequency moved {drift * 100:.4f}% between its last two windows")
+    return wave, last, drift
 
 
 def run_ngspice(deck_text, name, workdir):

@@ -6,7 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_setup import ROOT, BenchError, block_deck, environment, fail, macro_deck, run_ngspice, schedule_sources
+from bench_setup import (
+    ROOT,
+    WINDOW,
+    BenchError,
+    environment,
+    fail,
+    held_run,
+    macro_deck,
+    run_ngspice,
+    schedule_sources,
+)
 
 sys.path.insert(0, str(ROOT))
 from measure.quadrature import frequency_hz, lead_degrees  # noqa: E402
@@ -30,11 +40,8 @@ STEP_VTUNE = 0.0
 # The swing pulls the varactor gates off VVAR as it grows, and they return through their
 # 4.9 k bias resistors with a time constant of 56 to 104 ns (ff_hot to ss_cold), most slowly on
 # the C-V knee. Each point is timed at the end of a run long enough for its frequency to move
-# less than SETTLED in 20 ns, which leaves at most 0.05% to go.
+# less than 0.01% in 20 ns, which leaves at most 0.05% to go.
 RUN_STOP = {"knee": 350e-9, "top": 220e-9, "bottom": 100e-9}
-WINDOW = 10e-9
-WINDOW_GAP = 10e-9
-SETTLED = 1e-4
 
 # The start-up run is the macro from EN, with no kick: the bias release starts the core
 START_STOP = 75e-9
@@ -46,38 +53,16 @@ CURVE_HOLD = 4e-9
 
 
 def point_run(settings, code, vtune, stop, lo=False):
-    """Run the blocks with code and VTUNE held from the start, and return the last windows.
-
-    The frequency of each of the two last windows, and for the mid-tune point the lead and
-    the tank swing, come back in a dict. Raise BenchError when the two windows differ by
-    more than SETTLED.
-    """
-    name = f"model_code{code}_vt{vtune:g}"
-    vectors = "v(ip) v(in)" + (" v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)" if lo else "")
-    start = stop - 2 * WINDOW - WINDOW_GAP - 1e-9
-    control = [
-        "set wr_singlescale", "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 5p {stop:.6e} {start:.6e} 5p",
-        f"wrdata {name}.txt {vectors}",
-        'echo "BENCH done:1"',
-    ]
-    deck = block_deck(settings, f"ticquad model fit, code {code} at VTUNE {vtune:g} V", code, vtune, "\n".join(control))
-    run_ngspice(deck, name, settings["SIGNOFF_DIR"])
-    wave = read_wrdata(Path(settings["SIGNOFF_DIR"]) / f"{name}.txt", min_points=1000)
-    diff = wave.differential("v(ip)", "v(in)")
-    first = frequency_hz(wave.time, diff, stop - 2 * WINDOW - WINDOW_GAP, stop - WINDOW - WINDOW_GAP)
-    last = frequency_hz(wave.time, diff, stop - WINDOW, stop)
-    drift = abs(last / first - 1)
-    print(f"model: code {code}, VTUNE {vtune:g} V: {first / 1e6:.3f} then {last / 1e6:.3f} MHz "
-          f"{(WINDOW + WINDOW_GAP) * 1e9:.0f} ns later, at {stop * 1e9:.0f} ns", flush=True)
-    if drift > SETTLED:
-        raise BenchError(f"{name}: the frequency moved {drift * 100:.4f}% between its last two windows")
-    result = {"frequency": last, "drift": drift}
+    """Return the settled frequency of a held point, and at mid-tune its lead and tank swing."""
+    extra = ("v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)") if lo else ()
+    wave, frequency, drift = held_run(settings, f"model_code{code}_vt{vtune:g}",
+                                      f"ticquad model fit, code {code} at VTUNE {vtune:g} V", code, vtune, stop, extra)
+    result = {"frequency": frequency, "drift": drift}
     if lo:
+        last = wave.time >= stop - WINDOW
         result["lead"] = lead_degrees(wave.time, wave.differential("v(lo_ip)", "v(lo_in)"),
                                       wave.differential("v(lo_qp)", "v(lo_qn)"), stop - WINDOW, stop)
-        _, peaks = envelope(wave.time[wave.time >= stop - WINDOW], diff[wave.time >= stop - WINDOW])
+        _, peaks = envelope(wave.time[last], wave.differential("v(ip)", "v(in)")[last])
         result["swing"] = float(np.mean(peaks))
     return result
 

@@ -30,7 +30,9 @@ run() {
 commit=$(git describe --always --dirty)
 mkdir -p "$(dirname "$record")"
 {
-  echo "# $kind runs of ticquad, commit $commit, $(date -u '+%Y-%m-%d %H:%M UTC'), by make $kind"
+  target=$kind
+  [ "$kind" = model ] && target=model-curves
+  echo "# $kind runs of ticquad, commit $commit, $(date -u '+%Y-%m-%d %H:%M UTC'), by make $target"
   echo "# The QVCO core is its extraction, the other blocks their schematics. Every figure and row line is signoff's own output."
 
   case $kind in
