@@ -32,10 +32,11 @@ MID_VTUNE = 0.9
 QUALITY = 6
 
 # Block runs from the operating point, each code and VTUNE held from the start: code 0
-# along VTUNE for the varactor curve, and code 7 at VTUNE 0, on the flat, for the bank step
+# along VTUNE for the varactor curve, and code 7 at VTUNE 1.8 V for the bank step. Code 7
+# does not oscillate at VTUNE 0 at ss_hot, where a kick rings down.
 CURVE_VTUNE = (0.0, 0.6, 1.2, 1.8)
 TOP_CODE = 7
-STEP_VTUNE = 0.0
+STEP_VTUNE = 1.8
 
 # The swing pulls the varactor gates off VVAR as it grows, and they return through their
 # 4.9 k bias resistors with a time constant of 56 to 104 ns (ff_hot to ss_cold), most slowly on
@@ -299,7 +300,7 @@ def main():
         for vtune in CURVE_VTUNE:
             place = "bottom" if vtune == 0 else "top" if vtune == CURVE_VTUNE[-1] else "knee"
             points[(0, vtune)] = point_run(settings, 0, vtune, RUN_STOP[place])
-        points[(TOP_CODE, STEP_VTUNE)] = point_run(settings, TOP_CODE, STEP_VTUNE, RUN_STOP["bottom"])
+        points[(TOP_CODE, STEP_VTUNE)] = point_run(settings, TOP_CODE, STEP_VTUNE, RUN_STOP["top"])
         wave = start_run(settings)
 
         # Fit

@@ -10,7 +10,8 @@ rows 19 to 26, the repairs found when the first circuit was read, those of the s
 7fa9011, on 2026-12-23, on the schematic, unless another run is named. The macro's benches
 have run on the extracted core since commit 3534810. Rows 27 and 28, the repairs found when the
 drawn core was read, give the same run on commit dc0e16f, on 2026-12-24, whose figures the
-README gives too.
+README gives too. Rows 29 and 30 were found when the behavioural model was built, and give the
+runs named in them.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +254,25 @@ README gives too.
        core device voltage over the wake-up is 1.923 V at ff_hot
        (late_reference_device_voltage, at most 1.95 V). bias: FAST of 90 and 145 ns, beyond
        both ends of the new range, gives bias_start 34.9 to 43.4 ns (signoff sim, 2026-12-24).
+   * - 29
+     - high
+     - The model's first fit timed every frequency 60 ns after EN or a kick, as the tuning bench
+       does. As the swing grows it pulls the varactor gates off VVAR, and they return through
+       their 4.9 kohm resistors with a time constant of 56 to 104 ns, so at ss_cold, code 4,
+       VTUNE 0.9 V the macro read 2363.9 MHz 70 ns after EN and 2382.9 MHz after 290 ns. A fit
+       and a comparison made that early hold the model to a frequency the macro leaves.
+     - The model bench starts each transistor point from its operating point with the code and
+       VTUNE held, times it once its frequency moves less than 0.01% in 20 ns (350 ns on the
+       C-V knee), and fails otherwise. The comparison point, code 4 at VTUNE 0.9 V, is not in
+       the fit. The datasheet gives the drift after a wake-up.
+     - ROW29_RESULT
+   * - 30
+     - medium
+     - The model, the band search of the benches and your code choice all take the bank as
+       binary, and no row held it so. With the LSB capacitors drawn at the size of bit 1, a slip
+       of one number in the schematic and the layout script, the frequency at code 4 lies 1.3%
+       below the model fitted from the end codes (model bench at tt on the patched copy).
+     - The bank bench weighs each bit against one seventh of the whole bank at VTUNE 0, and the
+       row bank_weights holds every bit within 10% of its binary weight. The slip is the planted
+       fault bank_lsb_as_bit1.
+     - ROW30_RESULT

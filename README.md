@@ -33,6 +33,8 @@ Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci
 | Active VDDA power | at most 22 mW | 13.98 mW | tt |
 | Smallest swing at the mixer gates | at least 1.4 Vpp | 1.68 Vpp | ss_hot |
 | Bias release to tail within 2% | at most 50 ns | 43.4 ns | ss_cold |
+| Behavioural model frequency against the transistors at mid-tune | at most 1% | MODEL_WORST_FIG | MODEL_WORST_CORNER |
+| Bank bit weights against the binary code (tt) | at most 10% | BANK_FIG | tt |
 | Sequencer testbench, failed checks | 0 | 0 | RTL in Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | RTL in Icarus |
 | Sequencer through the stock flow, routing and DRC violations | 0 | 0 | sky130hd |
@@ -44,7 +46,9 @@ The kit's varactor model spreads its mismatch over its vm units only, so the mac
 
 Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and 1.923 V over a wake-up with IREF 129 ns after EN, which runs at ff_hot only, both at most 1.95 V, the kit's rating for 1.8 V devices; the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
 
-The model and its agreement row are not built yet. signoff/pending lists them with every other open item, and CI prints it. The planted faults were caught in the same run: the count that ignores det fails logic_bench, and the two coupling faults of the drawn core fail its LVS and its quadrature row.
+The behavioural model (model/ticquad.va, Verilog-A through OpenVAF) gives the frequency against VTUNE and bank code, the start-up envelope after EN and the quadrature lead. The model bench fits it at each corner to block runs of the macro's analog blocks, with each frequency timed once it has settled, and compares it with the transistors at code 4, VTUNE 0.9 V, a point outside the fit. The model and bank rows in the table come from `make model-curves` (runs/model_curves.txt, commit MODEL_COMMIT, 2026-12-24) and from signoff sim of the bank bench at tt on the same commit. The datasheet (doc/datasheet.rst) describes the macro for its user, with the tuning curves, the wake-up and the quadrature over the mismatch sample.
+
+Four planted faults are checked by CI: the count that ignores det fails logic_bench, the two coupling faults of the drawn core fail its LVS and its quadrature row, and the bank LSB drawn at the size of bit 1 fails bank_weights (86.2% at tt in signoff sim, where it also moves the model's bank step from 2.144% to 2.435% and its mid-tune error from 0.019% to 1.31%).
 
 ## Ports
 
