@@ -44,9 +44,11 @@ STEP_VTUNE = 1.8
 # less than 0.01% in 20 ns, which leaves at most 0.05% to go.
 RUN_STOP = {"knee": 350e-9, "top": 220e-9, "bottom": 100e-9}
 
-# The start-up run is the macro from EN, with no kick: the bias release starts the core
-START_STOP = 75e-9
+# The start-up run is the macro from EN with the wake bench's kick of sqrt(kT C) charge 45 ns
+# after EN; at ss_hot the swing reaches half its settled value about 100 ns after EN
+START_STOP = 130e-9
 EN_AT = 0.5e-9
+START_KICK = f"ikick_start xdut.ip xdut.in pulse(0 {{0.09f/10p}} {EN_AT + 45e-9:.6e} 1p 1p 9p 1)"
 
 # Model curves: VTUNE steps held 4 ns, timed over the last 3 ns
 CURVE_STEPS = [round(0.1 * step, 1) for step in range(19)]
@@ -79,7 +81,7 @@ def start_run(settings):
         'echo "BENCH done:1"',
     ]
     deck = macro_deck(settings, f"ticquad model fit, start-up at code {MID_CODE}, VTUNE {MID_VTUNE:g} V",
-                      schedule_sources([(0.0, MID_CODE, MID_VTUNE)]), "", "\n".join(control))
+                      schedule_sources([(0.0, MID_CODE, MID_VTUNE)]), START_KICK, "\n".join(control))
     run_ngspice(deck, "model_start", settings["SIGNOFF_DIR"])
     return read_wrdata(Path(settings["SIGNOFF_DIR"]) / "model_start.txt", min_points=1000)
 

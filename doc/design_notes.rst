@@ -433,6 +433,18 @@ Model fit timed before the varactor gates settled
    and fails otherwise. Checked once against a 600 ns run at ss, -40 C, the mid-tune point at
    350 ns was within 0.01%.
 
+No oscillation at code 7, VTUNE 0, ss_hot (open)
+   The model bench first took its bank step at VTUNE 0, and at ss, 85 C code 7 never crossed
+   zero. Started from its operating point there, the core rings down: a 3 fC kick fell from
+   1.8 to 1.25 mVpp over 90 ns, and a 0.6 pC kick from 379 to 95 mVpp (signoff sim of the model
+   bench's block deck, 2026-12-24). With the largest tank capacitance the loop gain is below
+   one at that corner. The same code at VTUNE 1.8 V grows from a 3 fC kick to 515 mVpp within
+   60 ns, so the bench takes the bank step there. The band needs code 2 at ss_hot, and the
+   wake-up and quadrature rows start the core at the code that covers the band, so no row
+   covers this point. The tuning bench times code 7 at VTUNE 0 from a large kick over 20 cycles,
+   which at ss_hot is a decaying ring, not an oscillation. Which other codes fail to start at
+   which corners has not been run.
+
 Settled frequency by extrapolation
    Fitting a decaying exponential to the frequency over the first 100 or 150 ns of a run, to
    save the long runs, gave settled values 0.1% to 0.7% away from those of 400 to 600 ns runs at
