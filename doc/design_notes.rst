@@ -458,10 +458,11 @@ Time step of the block runs
 
 Symmetric C-V curve at the knee
    The model describes the varactors with one tanh fitted through VTUNE 0, 0.6, 1.2 and 1.8 V.
-   At ss, -40 C the knee is sharper and lower (its centre fits at 0.70 V with a width of
-   0.18 V, against 0.93 V and 0.26 V at tt), so the model reads 0.69% high at mid-tune, against
-   0.02% at tt and ff_hot (signoff sim of the model bench, 2026-12-24). The row is met, and the
-   tuning curves between the fitted points are the model's and no closer.
+   At ss, -40 C the knee is sharper and lower (its centre fits at 0.72 V with a width of
+   0.20 V, against 0.93 V and 0.26 V at tt), so the model reads 0.39% high at mid-tune, against
+   0.09% at tt and 0.06% at ff, 85 C (runs/model_curves.txt, commit 9a6c98f). The row is met,
+   and the tuning curves between the fitted points are the model's and no closer. With the bank
+   step taken at VTUNE 0 the same fit read 0.69% high at ss, -40 C.
 
 Reserved word in Verilog-A
    A parameter named edge stopped OpenVAF, since edge is a keyword of the language. It is

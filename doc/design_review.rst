@@ -265,7 +265,9 @@ runs named in them.
        VTUNE held, times it once its frequency moves less than 0.01% in 20 ns (350 ns on the
        C-V knee), and fails otherwise. The comparison point, code 4 at VTUNE 0.9 V, is not in
        the fit. The datasheet gives the drift after a wake-up.
-     - ROW29_RESULT
+     - model_agreement: 0.09% (tt), 0.39% (ss_cold), 0.22% (ss_hot) and 0.06% (ff_hot), every
+       point moving at most 0.0085% in its last 20 ns (runs/model_curves.txt, commit 9a6c98f,
+       2026-12-24). At ss_cold the mid-tune point at 350 ns lies within 0.01% of a 600 ns run.
    * - 30
      - medium
      - The model, the band search of the benches and your code choice all take the bank as
@@ -275,4 +277,7 @@ runs named in them.
      - The bank bench weighs each bit against one seventh of the whole bank at VTUNE 0, and the
        row bank_weights holds every bit within 10% of its binary weight. The slip is the planted
        fault bank_lsb_as_bit1.
-     - ROW30_RESULT
+     - bank_weights: 0.78% at tt, and 86.2% with the planted fault, which fails the row. Under
+       the fault the model's bank step at mid-tune moves from 2.16% to 2.46% and its error at
+       code 4 from 0.09% to 1.43% (signoff sim of the bank and model benches at tt on a patched
+       copy, 2026-12-24).
