@@ -3,7 +3,7 @@
 import math
 import sys
 
-from bench_setup import BenchError, environment, fail, held_run
+from bench_setup import BenchError, environment, fail, held_run, side_by_side
 
 INDUCTANCE = 2e-9
 VTUNE = 0.0
@@ -23,7 +23,7 @@ def frequency(settings, code):
 def main():
     try:
         settings = environment()
-        frequencies = {code: frequency(settings, code) for code in CODES}
+        frequencies = dict(zip(CODES, side_by_side(lambda code: frequency(settings, code), CODES)))
     except BenchError as error:
         return fail(error)
 

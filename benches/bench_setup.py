@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,10 @@ rif_qn if_qn 0 1k
 WINDOW = 10e-9
 WINDOW_GAP = 10e-9
 SETTLED = 1e-4
+
+# Independent runs of one command bench go side by side, each ngspice on one thread, so
+# that a bench whose runs start late in the sign-off does not end it alone
+WORKERS = 4
 
 
 class BenchError(RuntimeError):
@@ -205,6 +210,13 @@ def held_run(settings, name, title, code, vtune, stop, extra=()):
     if drift > SETTLED:
         raise BenchError(f"{name}: the frequency moved {drift * 100:.4f}% between its last two windows")
     return wave, last, drift
+
+
+def side_by_side(function, values):
+    """Return function(value) for every value, WORKERS at a time, in order; raise the first error."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(function, value) for value in values]
+    return [future.result() for future in futures]
 
 
 def run_ngspice(deck_text, name, workdir):

@@ -16,6 +16,7 @@ from bench_setup import (
     macro_deck,
     run_ngspice,
     schedule_sources,
+    side_by_side,
 )
 
 sys.path.insert(0, str(ROOT))
@@ -296,14 +297,19 @@ def main():
             raise BenchError(f"{MODEL} is missing; run make first")
         folder = Path(settings["SIGNOFF_DIR"])
 
-        # Transistor runs
-        truth = point_run(settings, MID_CODE, MID_VTUNE, RUN_STOP["knee"], lo=True)
-        points = {}
-        for vtune in CURVE_VTUNE:
-            place = "bottom" if vtune == 0 else "top" if vtune == CURVE_VTUNE[-1] else "knee"
-            points[(0, vtune)] = point_run(settings, 0, vtune, RUN_STOP[place])
-        points[(TOP_CODE, STEP_VTUNE)] = point_run(settings, TOP_CODE, STEP_VTUNE, RUN_STOP["top"])
-        wave = start_run(settings)
+        # Run the transistor points and the macro's wake-up, the three on the knee first
+        held = [(MID_CODE, MID_VTUNE, "knee", True)]
+        held += [(0, vtune, "bottom" if vtune == 0 else "top" if vtune == CURVE_VTUNE[-1] else "knee", False)
+                 for vtune in CURVE_VTUNE]
+        held += [(TOP_CODE, STEP_VTUNE, "top", False)]
+        held.sort(key=lambda point: -RUN_STOP[point[2]])
+        jobs = [lambda point=point: point_run(settings, point[0], point[1], RUN_STOP[point[2]], lo=point[3])
+                for point in held]
+        jobs.insert(3, lambda: start_run(settings))
+        results = side_by_side(lambda job: job(), jobs)
+        wave = results.pop(3)
+        points = {(code, vtune): result for (code, vtune, _, _), result in zip(held, results)}
+        truth = points.pop((MID_CODE, MID_VTUNE))
 
         # Fit
         varactor = fit_varactor(CURVE_VTUNE, [capacitance(points[(0, vtune)]["frequency"]) for vtune in CURVE_VTUNE])

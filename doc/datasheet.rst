@@ -92,7 +92,7 @@ Results
 -------
 
 The figures come from the ``signoff run signoff/ticquad.toml`` inside ``.ci/run`` on a clean
-clone of commit dc0e16f, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V,
+clone of commit 3b94059, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), unless another run is named. In every
 transistor bench the QVCO core is its layout, extracted with wiring capacitance, and the other
 blocks are their schematics (view "extracted"). The model rows come from the model bench, which
@@ -157,12 +157,12 @@ compares the Verilog-A model with the same blocks. The worst corner is given.
      - 43.4 ns
      - ss_cold
      - extracted
-   * - Model frequency against the transistors at mid-tune (see Behavioural model)
+   * - Model frequency against the transistors at mid-tune, see Behavioural model
      - at most 1%
      - 0.39%
      - ss_cold
      - model
-   * - Bank bit weights against the binary code (signoff sim of the bank bench)
+   * - Bank bit weights against the binary code
      - at most 10%
      - 0.78%
      - tt

@@ -18,7 +18,7 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below but the model and bank rows comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit dc0e16f, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 3b94059, on 2026-12-24, which gave the same figures as the CI run of dc0e16f on every row that both had, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
 | Row | Limit | Worst figure | Where |
 | --- | --- | --- | --- |
@@ -46,9 +46,9 @@ The kit's varactor model spreads its mismatch over its vm units only, so the mac
 
 Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and 1.923 V over a wake-up with IREF 129 ns after EN, which runs at ff_hot only, both at most 1.95 V, the kit's rating for 1.8 V devices; the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
 
-The behavioural model (model/ticquad.va, Verilog-A through OpenVAF) gives the frequency against VTUNE and bank code, the start-up envelope after EN and the quadrature lead. The model bench fits it at each corner to block runs of the macro's analog blocks, with each frequency timed once it has settled, and compares it with the transistors at code 4, VTUNE 0.9 V, a point outside the fit. The model and bank rows in the table come from `make model-curves` (runs/model_curves.txt, commit 9a6c98f, 2026-12-24) and from signoff sim of the bank bench at tt on 2026-12-24. The datasheet (doc/datasheet.rst) describes the macro for its user, with the tuning curves, the wake-up and the quadrature over the mismatch sample.
+The behavioural model (model/ticquad.va, Verilog-A through OpenVAF) gives the frequency against VTUNE and bank code, the start-up envelope after EN and the quadrature lead. The model bench fits it at each corner to block runs of the macro's analog blocks, with each frequency timed once it has settled, and compares it with the transistors at code 4, VTUNE 0.9 V, a point outside the fit. The record of `make model-curves` (runs/model_curves.txt, commit 9a6c98f, 2026-12-24) holds the same model figures, with the fitted parameters and the curves. The datasheet (doc/datasheet.rst) describes the macro for its user, with the tuning curves, the wake-up and the quadrature over the mismatch sample.
 
-Four planted faults are checked by CI: the count that ignores det fails logic_bench, the two coupling faults of the drawn core fail its LVS and its quadrature row, and the bank LSB drawn at the size of bit 1 fails bank_weights (86.2% at tt in signoff sim, where it also moves the model's bank step at mid-tune from 2.16% to 2.46% and its error at code 4 from 0.09% to 1.43%).
+Four planted faults are checked by CI: the count that ignores det fails logic_bench, the two coupling faults of the drawn core fail its LVS and its quadrature row, and the bank LSB drawn at the size of bit 1 fails bank_weights (86.2% at tt in that CI run; in signoff sim on a patched copy it also moves the model's bank step at mid-tune from 2.16% to 2.46% and its error at code 4 from 0.09% to 1.43%).
 
 ## Ports
 
@@ -102,12 +102,12 @@ Four records are made outside CI, each with the commit and date of its run:
 | Bench | Form | Content | Wall time a run | Runs in CI | CPU minutes in CI |
 | --- | --- | --- | --- | --- | --- |
 | quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.8 min | 48 | 75 |
-| model | command | Model fit from held block runs (code 0 at four VTUNE points, code 7, the mid-tune point) and a wake-up of the macro, then the compiled model at mid-tune and along VTUNE | 13.4 min | 4 | 51 |
+| model | command | Model fit from held block runs (code 0 at four VTUNE points, code 7, the mid-tune point) and a wake-up of the macro, run four at a time, then the compiled model at mid-tune and along VTUNE | 13.4 min | 4 | 51 |
 | pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 18 min | 4 | 68 |
 | wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 12 min | 4 | 44 |
 | tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 5.0 min | 4 | 18 |
 | late_iref | deck with post | Bank search, then one wake-up with IREF 129 ns after EN, the LO at READY and the core's device voltages | 5.9 min | 1 | 6 |
-| bank | command | Frequency of codes 0, 1, 2, 4 and 7 at VTUNE 0, bit weights | 3.3 min | 1, and 1 under the planted bank fault | about 7 |
+| bank | command | Frequency of codes 0, 1, 2, 4 and 7 at VTUNE 0, run four at a time, bit weights | 3.3 min | 1, and 1 under the planted bank fault | about 7 |
 | damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 20 s | 16 | 5 |
 | core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 62 s | 4, and 4 under the planted coupling fault | 4, and about 4 |
 | det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 47 s | 4 | 3 |
