@@ -195,6 +195,18 @@ CI time
    80 to 99.5 ns, which read up to 0.34 deg lower at ss_cold, where the lock is still settling
    (the same runs measured over both windows, signoff sim of the quad bench at ss_cold and
    ff_hot, 2026-12-23).
+   The model bench added about 54 CPU minutes: seven block runs a corner, three of them 350 ns
+   long on the C-V knee because the varactor gates settle with a time constant of up to 104 ns
+   (Behavioural model). signoff starts its runs in the order of the rows, and model_agreement
+   comes after the quadrature rows in the locked limits, so the four model runs began about 33
+   minutes into the sign-off and, at 13 to 14 minutes each with their block runs one after
+   another, ended it alone: .ci/run took 3150 s at 3b94059. The block runs of the model and
+   bank benches now go four at a time, and .ci/run took 2796 s at eac4fdf, still over the 40
+   minutes. Two shorter forms were tried and left out: an exponential extrapolation of short
+   runs and a 20 ps largest time step (Behavioural model). The planted bank fault is judged on
+   the bank bench at tt rather than on the model's row, which would rerun the whole model bench
+   at four corners. A varactor gate bias that settles faster would shorten every run of the
+   model bench.
 
 Wake-up sequencer
 -----------------

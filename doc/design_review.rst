@@ -116,8 +116,9 @@ runs named in them.
        With the core extracted, the CI run of 6d210d2 ran past its 7200 s limit; with the varactors
        written with vm, which ngspice runs about three times faster, and the coupling fault on
        the drawn core's bench, the whole of .ci/run took 1800 s at e324bb4, and 1945 s at dc0e16f
-       with the late-IREF wake-up, the logic bench and the flow added (design notes, CI
-       time).
+       with the late-IREF wake-up, the logic bench and the flow added, and 2796 s at eac4fdf with
+       the model and bank benches and the bank fault, over the 40-minute target (design notes,
+       CI time).
    * - 15
      - high
      - An EN low pulse shorter than one REFCLK cycle, or a sleep with REFCLK stopped, leaves the

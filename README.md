@@ -102,12 +102,12 @@ Four records are made outside CI, each with the commit and date of its run:
 | Bench | Form | Content | Wall time a run | Runs in CI | CPU minutes in CI |
 | --- | --- | --- | --- | --- | --- |
 | quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.8 min | 48 | 75 |
-| model | command | Model fit from held block runs (code 0 at four VTUNE points, code 7, the mid-tune point) and a wake-up of the macro, run four at a time, then the compiled model at mid-tune and along VTUNE | 13.4 min | 4 | 51 |
+| model | command | Model fit from held block runs (code 0 at four VTUNE points, code 7, the mid-tune point) and a wake-up of the macro, run four at a time, then the compiled model at mid-tune and along VTUNE | 10.5 min | 4 | about 54 |
 | pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 18 min | 4 | 68 |
 | wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 12 min | 4 | 44 |
 | tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 5.0 min | 4 | 18 |
 | late_iref | deck with post | Bank search, then one wake-up with IREF 129 ns after EN, the LO at READY and the core's device voltages | 5.9 min | 1 | 6 |
-| bank | command | Frequency of codes 0, 1, 2, 4 and 7 at VTUNE 0, run four at a time, bit weights | 3.3 min | 1, and 1 under the planted bank fault | about 7 |
+| bank | command | Frequency of codes 0, 1, 2, 4 and 7 at VTUNE 0, run four at a time, bit weights | 5.0 min | 1, and 1 under the planted bank fault | about 7 |
 | damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 20 s | 16 | 5 |
 | core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 62 s | 4, and 4 under the planted coupling fault | 4, and about 4 |
 | det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 47 s | 4 | 3 |
@@ -119,7 +119,7 @@ Four records are made outside CI, each with the commit and date of its run:
 | logic | command | Self-checking sequencer testbench around a model of the analog side, and the reset test, in Icarus | under 1 s | 1, and 1 under the planted logic fault | under 0.1 |
 | seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | under 1 s | 1 | under 0.1 |
 
-The times are those of the sign-off run above, taken from the run folders' file times: the longest single run of each bench, and the sum over its runs, one thread each, with eight runs at once on an 8-core machine. The runs add up to about 231 minutes. The model and bank rows are from the signoff sim runs of 2026-12-24 named above, four model runs at once. The whole of `.ci/run`, with the three planted faults, took 1945 s on 8 cores and 226 CPU minutes of user and system time.
+The times are those of the sign-off run above, taken from the run folders' file times: the longest single run of each bench, and the sum over its runs, one thread each, with eight runs at once on an 8-core machine. The runs add up to about 231 minutes. The model and bank rows are from the CI run of eac4fdf, where the model bench's block runs went four at a time (13.5 minutes of CPU a run, one after another, in signoff sim). The whole of `.ci/run`, with the three planted faults, took 1945 s on 8 cores and 226 CPU minutes of user and system time at dc0e16f. With the model bench, the bank bench and the fourth planted fault it took 3150 s at 3b94059 and 2796 s (46.6 minutes) at eac4fdf, on a clean clone with an empty HOME, so `.ci/run` is over its 40-minute target. The model bench adds about 54 CPU minutes, because every frequency of its fit is timed after the varactor gates settle (350 ns on the C-V knee), and signoff starts it after the quadrature runs, since its row comes late in the locked limits, so its runs end the sign-off. The design notes (CI time) give what was tried.
 
 ## Layout of the tree
 
