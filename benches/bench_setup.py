@@ -135,18 +135,26 @@ def block_deck(settings, title, code, vtune, control):
 .include {ROOT / 'spice' / 'tank_inductor.spice'}
 .option noopiter reltol=3e-4 abstol=1e-13
 
-* Supplies, reference current, bias enable and static pins
+* Supplies, reference current, and the bias enable, fast charge and comparator clock through
+* the source impedance of the macro's drivers
 vdda vdda 0 {{vdd}}
 iref 0 iref dc 20u
 riref iref 0 1meg
-vbias_en bias_en 0 {{vddd}}
+ciref iref 0 100f
+ven en_drive 0 {{vddd}}
+ren en_drive bias_en 1k
+cen bias_en 0 20f
+rfast fast 0 1k
+rclk cmp_clk 0 1k
+
+* Static pins
 vtune tune_drive 0 {vtune:g}
 rtune tune_drive vtune 1k
 vbank bank_on 0 {{vddd}}
 {bits}
 
 * Bias, core, tanks and buffers as in the macro
-xbias vdda 0 iref bias_en 0 vtail vbp vvar vbn bias_ok bias_cell
+xbias vdda 0 iref bias_en fast vtail vbp vvar vbn bias_ok bias_cell
 xcore vdda 0 vtail vbp vvar vtune bank0 bank1 bank2 ip in qp qn qvco_core
 xtank_i ip in tank_inductor
 xtank_q qp qn tank_inductor
@@ -166,7 +174,7 @@ cok bias_ok 0 5f
 
 * Detector, and the comparator with its clock stopped
 xdet vdda 0 bias_en vbn ip in qp qn rect thr amp_detector
-xcmp vdda 0 0 rect thr bias_en det strongarm
+xcmp vdda 0 cmp_clk rect thr bias_en det strongarm
 cdet det 0 5f
 
 {MIXER_LOADS}

@@ -235,7 +235,8 @@ def model_run(settings, parameters):
     vdd, vddd = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"])
     deck = f"""* ticquad model at mid-tune
 vdda vdda 0 {vdd:g}
-ven en 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + 0.15e-9:.6e} {vddd:g})
+ven en_drive 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + 0.15e-9:.6e} {vddd:g})
+ren en_drive en 50
 vtune vtune 0 {MID_VTUNE:g}
 {bank_sources('bank', MID_CODE, vddd)}
 nmodel vdda 0 en vtune bank0 bank1 bank2 lo_ip lo_in lo_qp lo_qn ticquad_fit
@@ -260,7 +261,7 @@ def curve_run(settings, parameters):
     vddd = float(settings["SIGNOFF_VDDD"])
     points = " ".join(f"{index * CURVE_HOLD:.6e} {vtune:g} {(index + 1) * CURVE_HOLD - 0.1e-9:.6e} {vtune:g}"
                       for index, vtune in enumerate(CURVE_STEPS))
-    lines = [f"vdda vdda 0 {float(settings['SIGNOFF_VDD']):g}", f"ven en 0 {vddd:g}", f"vtune vtune 0 pwl({points})"]
+    lines = [f"vdda vdda 0 {float(settings['SIGNOFF_VDD']):g}", f"ven en_drive 0 {vddd:g}", "ren en_drive en 50", f"vtune vtune 0 pwl({points})"]
     for code in range(8):
         lines.append(bank_sources(f"c{code}b", code, vddd))
         lines.append(f"nmodel{code} vdda 0 en vtune c{code}b0 c{code}b1 c{code}b2 "

@@ -260,7 +260,7 @@ Quadrature
 ----------
 
 I leads Q by 91.0 to 93.1 deg at the three VTUNE points of the quadrature row, over all four
-corners, with the drawn core extracted. The plot shows the lead of every mismatch sample of the
+corners, with the drawn core extracted (CI run of 3b94059). The plot shows the lead of every mismatch sample of the
 record made by ``make mismatch`` (commit 69230e7, 2026-12-24): 64 seeds at tt and 16 at ss_cold
 and ff_hot, at VTUNE 0 and 1.8 V. The largest lead, 94.575 deg, is at ss_cold, VTUNE 0. That
 record was made before the sequencer waited for BIAS_OK, which does not change the steady state
@@ -276,7 +276,7 @@ Phase noise
 -----------
 
 The phase noise at 1 MHz offset is an estimate, -114.3 dBc/Hz at ff_hot, the worst corner,
-against the -106 dBc/Hz limit. ngspice has no periodic noise analysis and its
+against the -106 dBc/Hz limit (CI run of 3b94059). ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate combines the impulse sensitivity function
 (ISF) of each noise source with its stationary density from ``.noise`` at the bias point, in
 Hajimiri's expression for the sideband noise. The mean of each ISF, which converts flicker noise
@@ -294,6 +294,8 @@ should keep VDDA clean at the offsets of interest.
 
 Power
 -----
+
+The figures are those of the CI run of 3b94059.
 
 .. list-table::
    :header-rows: 1

@@ -457,6 +457,18 @@ No oscillation at code 7, VTUNE 0, ss_hot (open)
    which at ss_hot is a decaying ring, not an oscillation. Which other codes fail to start at
    which corners has not been run.
 
+Flat end timed too early
+   The top of the varactor curve (code 0, VTUNE 1.8 V) first ran 80 ns and moved 0.013% in its
+   last 20 ns at tt, so the bench's settling check stopped it. At ss, -40 C the same point
+   moved 0.0100% at 160 ns, on the limit. It now runs 220 ns and moved at most 0.005%
+   (signoff sim of the model bench, 2026-12-24).
+
+Wake-up run too short at ss_hot
+   The model's wake-up run first stopped 75 ns after EN with no kick, and at ss, 85 C the swing
+   had not grown by then, so the fit stopped. With the wake bench's kick of sqrt(kT C) charge
+   45 ns after EN the swing reached half its settled value 100 ns after EN there, growing with
+   a 7.8 ns time constant against 2.1 ns at tt. The run now lasts 130 ns.
+
 Settled frequency by extrapolation
    Fitting a decaying exponential to the frequency over the first 100 or 150 ns of a run, to
    save the long runs, gave settled values 0.1% to 0.7% away from those of 400 to 600 ns runs at
