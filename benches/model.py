@@ -40,10 +40,10 @@ TOP_CODE = 7
 STEP_VTUNE = 1.8
 
 # The swing pulls the varactor gates off VVAR as it grows, and they return through their
-# 4.9 k bias resistors with a time constant of 56 to 104 ns (ff_hot to ss_cold), most slowly on
-# the C-V knee. Each point is timed at the end of a run long enough for its frequency to move
-# less than 0.01% in 20 ns, which leaves at most 0.05% to go.
-RUN_STOP = {"knee": 350e-9, "top": 220e-9, "bottom": 100e-9}
+# 3.0 k bias resistors, most slowly on the C-V knee (about 150 ns to 0.01% in 20 ns at ss_cold).
+# Each point is timed at the end of a run long enough for its frequency to move less than
+# 0.01% in 20 ns, and the run fails otherwise.
+RUN_STOP = {"knee": 200e-9, "top": 200e-9, "bottom": 100e-9}
 
 # The start-up run is the macro from EN with the wake bench's kick of sqrt(kT C) charge 45 ns
 # after EN; at ss_hot the swing reaches half its settled value about 100 ns after EN

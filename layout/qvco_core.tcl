@@ -406,13 +406,13 @@ proc core {s} {
 
         # Bias the varactor gates from VVAR
         set yr [expr {$dir * 19.86}]
-        device res_high_po_0p35 169.5 $yr l 4 guard 1
-        rect m1 166.5 [expr {$yr + $dir * 2.6}] 169.625 [expr {$yr + $dir * 3.6}]
-        stack 169.5 [expr {$yr - $dir * 3.0}] 0.6 1.0 m1 m3
+        device res_high_po_0p35 169.5 $yr l 2 guard 1
+        rect m1 166.5 [expr {$yr + $dir * 1.6}] 169.625 [expr {$yr + $dir * 2.6}]
+        stack 169.5 [expr {$yr - $dir * 2.0}] 0.6 1.0 m1 m3
     }
     rect m3 108.9 -62.5 109.7 62.5
     stack 109.3 2.0 0.8 0.5 m2 m3
-    rect m3 169.2 -17.0 169.8 17.0
+    rect m3 169.2 -18.2 169.8 18.2
     stack 169.5 3.2 0.6 0.5 m2 m3
 
     # Place the fixed tank capacitor

@@ -309,27 +309,27 @@ C {devices/parax_cap.sym} 960 -4310 0 0 {name=Cw_vbn gnd=VSSA value=20f m=1}
 C {devices/lab_pin.sym} 960 -4320 0 1 {name=l185 lab=VBN}
 T {estimated wire load} 940 -4265 0 0 0.2 0.2 {}
 T {Varactor bias} 40 -4650 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 -4820 0 0 {name=Mvvar_on W=30 L=0.15 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 -4820 0 0 {name=Mvvar_on W=90 L=0.15 nf=18 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 140 -4850 0 1 {name=l186 lab=VDDA}
 C {devices/lab_pin.sym} 140 -4790 0 1 {name=l187 lab=vvar_top}
 C {devices/lab_pin.sym} 100 -4820 0 0 {name=l188 lab=disable}
 C {devices/lab_pin.sym} 140 -4820 0 1 {name=l189 lab=VDDA}
-T {hvt switch, about 100 ohm at 0.3 mA} 100 -4775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 540 -4820 0 0 {name=Rvvar_top W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+T {hvt switch, about 35 ohm at 0.86 mA} 100 -4775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 540 -4820 0 0 {name=Rvvar_top W=6 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 -4850 0 1 {name=l190 lab=vvar_top}
 C {devices/lab_pin.sym} 540 -4790 0 1 {name=l191 lab=VVAR}
 C {devices/lab_pin.sym} 520 -4820 0 0 {name=l192 lab=VSSA}
-T {2.0 kohm, the switch makes up the rest of 2.1 kohm} 520 -4775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 -4820 0 0 {name=Rvvar_mid W=2 L=11.7 model=res_high_po spiceprefix=X mult=1}
+T {0.66 kohm, the switch makes up the rest of 0.70 kohm} 520 -4775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 -4820 0 0 {name=Rvvar_mid W=6 L=11.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -4850 0 1 {name=l193 lab=VVAR}
 C {devices/lab_pin.sym} 960 -4790 0 1 {name=l194 lab=vvar_mid}
 C {devices/lab_pin.sym} 940 -4820 0 0 {name=l195 lab=VSSA}
-T {three equal 2.1 kohm: VVAR at 2/3 of VDDA from 1.4 kohm, so the 22 pF of varactor nodes settle in tens of ns} 940 -4775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 -4820 0 0 {name=Rvvar_bot W=2 L=11.7 model=res_high_po spiceprefix=X mult=1}
+T {three equal 0.70 kohm: VVAR at 2/3 of VDDA from 0.47 kohm, so the varactor gates settle through their own resistors once the swing has pulled them} 940 -4775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 -4820 0 0 {name=Rvvar_bot W=6 L=11.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -4850 0 1 {name=l196 lab=vvar_mid}
 C {devices/lab_pin.sym} 1380 -4790 0 1 {name=l197 lab=VSSA}
 C {devices/lab_pin.sym} 1360 -4820 0 0 {name=l198 lab=VSSA}
-T {three equal 2.1 kohm: VVAR at 2/3 of VDDA from 1.4 kohm, so the 22 pF of varactor nodes settle in tens of ns} 1360 -4775 0 0 0.2 0.2 {}
+T {three equal 0.70 kohm, see Rvvar_mid} 1360 -4775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -4820 0 0 {name=Mclamp_vvar W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -4850 0 1 {name=l199 lab=VVAR}
 C {devices/lab_pin.sym} 1820 -4790 0 1 {name=l200 lab=VSSA}
@@ -346,17 +346,17 @@ C {sky130_fd_pr/res_high_po.sym} 120 -5080 0 0 {name=Rfvvar_top W=1 L=16.35 mode
 C {devices/lab_pin.sym} 120 -5110 0 1 {name=l207 lab=fast_vvar_top}
 C {devices/lab_pin.sym} 120 -5050 0 1 {name=l208 lab=fast_vvar}
 C {devices/lab_pin.sym} 100 -5080 0 0 {name=l209 lab=VSSA}
-T {one fifth of the main divider} 100 -5035 0 0 0.2 0.2 {}
+T {the main divider's ratio at 100 uA} 100 -5035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 -5080 0 0 {name=Rfvvar_mid W=1 L=17.28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 -5110 0 1 {name=l210 lab=fast_vvar}
 C {devices/lab_pin.sym} 540 -5050 0 1 {name=l211 lab=fast_vvar_mid}
 C {devices/lab_pin.sym} 520 -5080 0 0 {name=l212 lab=VSSA}
-T {one fifth of the main divider} 520 -5035 0 0 0.2 0.2 {}
+T {see Rfvvar_top} 520 -5035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 -5080 0 0 {name=Rfvvar_bot W=1 L=17.28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -5110 0 1 {name=l213 lab=fast_vvar_mid}
 C {devices/lab_pin.sym} 960 -5050 0 1 {name=l214 lab=VSSA}
 C {devices/lab_pin.sym} 940 -5080 0 0 {name=l215 lab=VSSA}
-T {one fifth of the main divider} 940 -5035 0 0 0.2 0.2 {}
+T {see Rfvvar_top} 940 -5035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -5080 0 0 {name=Mvvar_pass_n W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -5110 0 1 {name=l216 lab=fast_vvar}
 C {devices/lab_pin.sym} 1400 -5050 0 1 {name=l217 lab=VVAR}

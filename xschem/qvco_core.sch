@@ -136,15 +136,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -150 0 0 {name=CVBI model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 780 -180 0 1 {name=p145 lab=IN}
 C {devices/lab_pin.sym} 780 -120 0 1 {name=p146 lab=vbi}
 T {5 pF coupling: 7.6% tuning with the varactors below} 680 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 860 -150 0 0 {name=RVAI W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 860 -150 0 0 {name=RVAI W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 860 -180 0 1 {name=p147 lab=vai}
 C {devices/lab_pin.sym} 860 -120 0 1 {name=p148 lab=VVAR}
 C {devices/lab_pin.sym} 840 -150 0 0 {name=p149 lab=VSSA}
-C {sky130_fd_pr/res_high_po.sym} 940 -150 0 0 {name=RVBI W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 940 -150 0 0 {name=RVBI W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 -180 0 1 {name=p150 lab=vbi}
 C {devices/lab_pin.sym} 940 -120 0 1 {name=p151 lab=VVAR}
 C {devices/lab_pin.sym} 920 -150 0 0 {name=p152 lab=VSSA}
-T {4.9 k gate bias: 30 ns after the CM step at wake, shunt Q near 70} 840 -100 0 0 0.2 0.2 {}
+T {3.0 k gate bias: 19 ns with the 6.3 pF of a gate node, shunt Q near 40} 840 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1060 -150 0 0 {name=XVAI model=cap_var_lvt W=5 L=0.18 VM=140 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1060 -180 0 1 {name=p153 lab=vai}
 C {devices/lab_pin.sym} 1060 -120 0 1 {name=p154 lab=VTUNE}
@@ -293,15 +293,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1250 0 0 {name=CVBQ model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 780 1220 0 1 {name=p345 lab=QN}
 C {devices/lab_pin.sym} 780 1280 0 1 {name=p346 lab=vbq}
 T {5 pF coupling: 7.6% tuning with the varactors below} 680 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 860 1250 0 0 {name=RVAQ W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 860 1250 0 0 {name=RVAQ W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 860 1220 0 1 {name=p347 lab=vaq}
 C {devices/lab_pin.sym} 860 1280 0 1 {name=p348 lab=VVAR}
 C {devices/lab_pin.sym} 840 1250 0 0 {name=p349 lab=VSSA}
-C {sky130_fd_pr/res_high_po.sym} 940 1250 0 0 {name=RVBQ W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 940 1250 0 0 {name=RVBQ W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 1220 0 1 {name=p350 lab=vbq}
 C {devices/lab_pin.sym} 940 1280 0 1 {name=p351 lab=VVAR}
 C {devices/lab_pin.sym} 920 1250 0 0 {name=p352 lab=VSSA}
-T {4.9 k gate bias: 30 ns after the CM step at wake, shunt Q near 70} 840 1300 0 0 0.2 0.2 {}
+T {3.0 k gate bias: 19 ns with the 6.3 pF of a gate node, shunt Q near 40} 840 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1060 1250 0 0 {name=XVAQ model=cap_var_lvt W=5 L=0.18 VM=140 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {devices/lab_pin.sym} 1060 1220 0 1 {name=p353 lab=vaq}
 C {devices/lab_pin.sym} 1060 1280 0 1 {name=p354 lab=VTUNE}
