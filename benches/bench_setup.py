@@ -25,15 +25,17 @@ rif_qp if_qp 0 1k
 rif_qn if_qn 0 1k
 """
 
+SMALL_KICK = "ikick_q qp qn pulse(0 100u 1n 20p 20p 30p 1)"
+
 # Windows of a held run: two of 10 ns at its end, 20 ns apart, whose frequencies must agree
 # within SETTLED
 WINDOW = 10e-9
 WINDOW_GAP = 10e-9
 SETTLED = 1e-4
 
-# Independent runs of one command bench go side by side, each ngspice on one thread, so
-# that a bench whose runs start late in the sign-off does not end it alone
-WORKERS = 4
+# Independent runs of one command bench all go at once, each ngspice on one thread, so that
+# a bench whose runs start late in the sign-off, or a planted fault run after it, does not
+# end it with cores idle
 
 
 class BenchError(RuntimeError):
@@ -119,21 +121,29 @@ set numdgt=12
 """
 
 
-def block_deck(settings, title, code, vtune, control):
+def static_pins(code, vtune):
+    """Return VTUNE and bank sources held at one setting, through the pins' source impedance."""
+    bits = "\n".join(f"rbank{bit} {'bank_on' if (code >> bit) & 1 else '0'} bank{bit} 1k" for bit in range(3))
+    return f"""vtune tune_drive 0 {vtune:g}
+rtune tune_drive vtune 1k
+vbank bank_on 0 {{vddd}}
+{bits}"""
+
+
+def block_deck(settings, title, pins, control, kick=SMALL_KICK, reltol="3e-4"):
     """Return a deck of the macro's analog blocks with the bias on from the operating point.
 
     The blocks and loads are those of the macro, with the comparator idle as it is once READY is
-    high, the fast charge off, and the bank switch gates at VDDD. A 3 fC kick starts the core,
-    small enough that the swing grows over several cycles. With no bank or clock edge
-    in the run, reltol 3e-4 holds the frequency of a 150 ns run at tt within 3 kHz of reltol 1e-4
-    and runs a quarter faster.
+    high, the fast charge off, and the bank switch gates at VDDD. ``pins`` drives vtune and
+    bank0 to bank2. By default a 3 fC kick starts the core, small enough that the swing grows
+    over several cycles. With no bank or clock edge in the run, reltol 3e-4 holds the frequency
+    of a 150 ns run at tt within 3 kHz of reltol 1e-4 and runs a quarter faster.
     """
-    bits = "\n".join(f"rbank{bit} {'bank_on' if (code >> bit) & 1 else '0'} bank{bit} 1k" for bit in range(3))
     return f"""* {title}
 .include {settings['SIGNOFF_HEADER']}
 .include {settings['SIGNOFF_NETLIST']}
 .include {ROOT / 'spice' / 'tank_inductor.spice'}
-.option noopiter reltol=3e-4 abstol=1e-13
+.option noopiter reltol={reltol} abstol=1e-13
 
 * Supplies, reference current, and the bias enable, fast charge and comparator clock through
 * the source impedance of the macro's drivers
@@ -147,11 +157,8 @@ cen bias_en 0 20f
 rfast fast 0 1k
 rclk cmp_clk 0 1k
 
-* Static pins
-vtune tune_drive 0 {vtune:g}
-rtune tune_drive vtune 1k
-vbank bank_on 0 {{vddd}}
-{bits}
+* Tuning and bank code
+{pins}
 
 * Bias, core, tanks and buffers as in the macro
 xbias vdda 0 iref bias_en fast vtail vbp vvar vbn bias_ok bias_cell
@@ -179,7 +186,7 @@ cdet det 0 5f
 
 {MIXER_LOADS}
 * Kick that starts the core from its operating point
-ikick_q qp qn pulse(0 100u 1n 20p 20p 30p 1)
+{kick}
 
 .control
 set num_threads=1
@@ -204,7 +211,7 @@ def held_run(settings, name, title, code, vtune, stop, extra=()):
         f"wrdata {name}.txt {vectors}",
         'echo "BENCH done:1"',
     ]
-    run_ngspice(block_deck(settings, title, code, vtune, "\n".join(control)), name, settings["SIGNOFF_DIR"])
+    run_ngspice(block_deck(settings, title, static_pins(code, vtune), "\n".join(control)), name, settings["SIGNOFF_DIR"])
     try:
         wave = read_wrdata(Path(settings["SIGNOFF_DIR"]) / f"{name}.txt", min_points=1000)
         diff = wave.differential("v(ip)", "v(in)")
@@ -221,8 +228,9 @@ def held_run(settings, name, title, code, vtune, stop, extra=()):
 
 
 def side_by_side(function, values):
-    """Return function(value) for every value, WORKERS at a time, in order; raise the first error."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+    """Return function(value) for every value, all at once, in order; raise the first error."""
+    values = list(values)
+    with ThreadPoolExecutor(max(1, len(values))) as pool:
         futures = [pool.submit(function, value) for value in values]
     return [future.result() for future in futures]
 
