@@ -197,6 +197,40 @@ set numdgt=12
 """
 
 
+# Bank search on the blocks from the operating point: code 7 at VTUNE 0, code 0 at VTUNE 0 from
+# 16 ns and code 0 at VTUNE 1.8 V from 30 ns, each timed over 20 cycles from the moment given
+SEARCH_STEPS = (16e-9, 30e-9)
+SEARCH_TIMES = {"search_stop": 45e-9, "search_a_from": 5e-9, "search_b_from": 21e-9, "search_c_from": 35e-9}
+SEARCH_KICK = "ikick_search qp qn pulse(0 {20m*search} 1n 20p 20p 30p 1)"
+
+
+def search_pins():
+    """Return VTUNE and bank sources that step through the search's settings and then hold."""
+    def pwl(level):
+        points = [f"0 {{{level('a')}}}"]
+        for step, (before, after) in zip(SEARCH_STEPS, (("a", "b"), ("b", "c"))):
+            points += [f"{step:.6e} {{{level(before)}}}", f"{step + 0.2e-9:.6e} {{{level(after)}}}"]
+        return f"pwl({' '.join(points)})"
+
+    bits = [lambda s: f"vddd*(code_{s}-2*floor(code_{s}/2))",
+            lambda s: f"vddd*(floor(code_{s}/2)-2*floor(code_{s}/4))",
+            lambda s: f"vddd*floor(code_{s}/4)"]
+    lines = [".param code_a=7 code_b=0 code_c=0 vt_a=0 vt_b=0 vt_c=1.8 search=1",
+             f"vtune tune_drive 0 {pwl(lambda s: f'vt_{s}')}",
+             "rtune tune_drive vtune 1k"]
+    for bit, level in enumerate(bits):
+        lines += [f"vbank{bit} bank{bit}_drive 0 {pwl(level)}", f"rbank{bit} bank{bit}_drive bank{bit} 1k"]
+    return "\n".join(lines)
+
+
+def search_control():
+    """Return the control lines that run the bank search on the blocks."""
+    return [*(f"set {name} = {value:.6e}" for name, value in SEARCH_TIMES.items()),
+            "set search_plus = v(ip)",
+            "set search_minus = v(in)",
+            f"source {ROOT / 'benches' / 'band_search.ngs'}"]
+
+
 def held_run(settings, name, title, code, vtune, stop, extra=()):
     """Run the blocks with code and VTUNE held from the start, and return the run's end.
 

@@ -4,48 +4,34 @@ import os
 import sys
 from pathlib import Path
 
-from bench_setup import ROOT, BenchError, block_deck, environment, fail, run_ngspice
+from bench_setup import (
+    ROOT,
+    SEARCH_KICK,
+    BenchError,
+    block_deck,
+    environment,
+    fail,
+    run_ngspice,
+    search_control,
+    search_pins,
+)
 
 sys.path.insert(0, str(ROOT))
 from measure.quadrature import measure_quadrature  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
-# Bank search from the operating point: code 7 at VTUNE 0, code 0 at VTUNE 0 from 16 ns and
-# code 0 at VTUNE 1.8 V from 30 ns, each timed over 20 cycles from the moment given
-STEPS = (16e-9, 30e-9)
-SEARCH = {"search_stop": 45e-9, "search_a_from": 5e-9, "search_b_from": 21e-9, "search_c_from": 35e-9}
-
 # The blocks run in their normal state with the fast charge off, and the core is started in
 # the Q-leading mode 1 ns into the run, Q kicked a quarter period before I. The lead has
-# settled within 0.03 deg by 40 ns after the kick (held 240 ns at ss_cold, code 2, VTUNE 0
+# settled within 0.05 deg by 40 ns after the kick (held 240 ns at ss_cold, code 2, VTUNE 0
 # and 1.8 V), so it is timed from 41 to 60.5 ns.
 KICK_AT = 1e-9
 START, STOP = 41e-9, 60.5e-9
 
 
-def pin_sources():
-    """Return VTUNE and bank sources that step through the search's settings and then hold."""
-    def pwl(level):
-        points = [f"0 {{{level('a')}}}"]
-        for step, (before, after) in zip(STEPS, (("a", "b"), ("b", "c"))):
-            points += [f"{step:.6e} {{{level(before)}}}", f"{step + 0.2e-9:.6e} {{{level(after)}}}"]
-        return f"pwl({' '.join(points)})"
-
-    bits = [lambda s: f"vddd*(code_{s}-2*floor(code_{s}/2))",
-            lambda s: f"vddd*(floor(code_{s}/2)-2*floor(code_{s}/4))",
-            lambda s: f"vddd*floor(code_{s}/4)"]
-    lines = [".param code_a=7 code_b=0 code_c=0 vt_a=0 vt_b=0 vt_c=1.8 search=1",
-             f"vtune tune_drive 0 {pwl(lambda s: f'vt_{s}')}",
-             "rtune tune_drive vtune 1k"]
-    for bit, level in enumerate(bits):
-        lines += [f"vbank{bit} bank{bit}_drive 0 {pwl(level)}", f"rbank{bit} bank{bit}_drive bank{bit} 1k"]
-    return "\n".join(lines)
-
-
 def kicks():
     """Return the search's kick and the Q-leading kick pair, one of them on at a time."""
     return "\n".join([
-        f"ikick_search qp qn pulse(0 {{20m*search}} {KICK_AT:.6e} 20p 20p 30p 1)",
+        SEARCH_KICK,
         f"ikick_q qp qn pulse(0 {{20m*(1-search)}} {KICK_AT:.6e} 20p 20p 30p 1)",
         f"ikick_i ip in pulse(0 {{20m*(1-search)}} {KICK_AT + 0.1e-9:.6e} 20p 20p 30p 1)",
     ])
@@ -62,10 +48,7 @@ def main():
             "save v(ip) v(in) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)",
             "",
             "* Find the bank code that covers the band",
-            *(f"set {name} = {value:.6e}" for name, value in SEARCH.items()),
-            "set search_plus = v(ip)",
-            "set search_minus = v(in)",
-            f"source {ROOT / 'benches' / 'band_search.ngs'}",
+            *search_control(),
             "",
             "* Take the row's VTUNE, or else the one that gives 2.4835 GHz, interpolated between the ends",
             "let vt = 1.8*(2483.5e6-f_low)/(f_high-f_low)",
@@ -82,7 +65,7 @@ def main():
             f"tran 2p {STOP + 0.5e-9:.6e} 0 5p",
             "wrdata quad.txt v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)",
         ]
-        deck = block_deck(settings, "ticquad quadrature and swing at the mixer gates", pin_sources(),
+        deck = block_deck(settings, "ticquad quadrature and swing at the mixer gates", search_pins(),
                           "\n".join(control), kick=kicks(), reltol="1e-4")
         rows = run_ngspice(deck, "quad", folder)
         if len(rows) != 1:

@@ -2,63 +2,61 @@
 
 import sys
 
-from bench_setup import BenchError, environment, fail, macro_deck, run_ngspice, schedule_sources
+from bench_setup import (
+    SEARCH_KICK,
+    BenchError,
+    block_deck,
+    environment,
+    fail,
+    held_run,
+    run_ngspice,
+    search_control,
+    search_pins,
+    side_by_side,
+)
 
 BAND_LOW_HZ = 2.400e9
 BAND_HIGH_HZ = 2.4835e9
-SETTLE = 40e-9
-STEP = 14e-9
-CYCLES = 20
 
-# Each run only clears bank bits, because a bit turning on waits for its switch
-# ends to discharge through their bias resistors; three chains cover every code.
-CHAINS = ((7, 6, 4, 0), (5, 1), (3, 2))
-KICK = "ikick_q xdut.qp xdut.qn pulse(0 20m 36n 20p 20p 30p 1)"
+# Each tuning end is a run of the blocks with the code and VTUNE held from the start, timed once
+# its frequency moves less than 0.01% in 20 ns, which takes longer at VTUNE 1.8 V. Only the
+# searched code and its two neighbours are run, because every other code misses the band by
+# more than a bank step.
+STOP = {0.0: 100e-9, 1.8: 200e-9}
 
 
-def chain_run(settings, number, chain):
-    """Time the oscillation at both tuning ends of every code in one chain."""
-    steps, points = [], []
-    for index, (code, vtune) in enumerate((code, vtune) for code in chain for vtune in (0.0, 1.8)):
-        start = 0.0 if index == 0 else SETTLE + index * STEP
-        steps.append((start, code, vtune))
-        points.append((code, vtune, SETTLE + index * STEP + 4e-9))
-    stop = SETTLE + len(points) * STEP + 1e-9
-    measures = ["save v(xdut.ip) v(xdut.in)", f"tran 5p {stop:.6e} 0 5p", "let diff = v(xdut.ip)-v(xdut.in)"]
-    for index, (code, vtune, begin) in enumerate(points):
-        measures += [
-            f"meas tran first{index} when diff=0 rise=1 from={begin:.6e}",
-            f"meas tran last{index} when diff=0 rise={CYCLES + 1} from={begin:.6e}",
-            f"let period{index} = (last{index}-first{index})/{CYCLES}",
-            f'echo "BENCH code:{code} vt:{vtune:g} period:$&period{index}"',
-        ]
-    deck = macro_deck(settings, f"ticquad tuning ends, bank chain {number}", schedule_sources(steps), KICK, "\n".join(measures))
-    return run_ngspice(deck, f"tune_{number}", settings["SIGNOFF_DIR"])
+def searched_code(settings):
+    """Return the code that the bank search predicts to cover the band."""
+    control = ["save v(ip) v(in)", *search_control(), 'echo "BENCH code:$band_code"']
+    deck = block_deck(settings, "ticquad bank search", search_pins(), "\n".join(control),
+                      kick=SEARCH_KICK, reltol="1e-4")
+    rows = run_ngspice(deck, "tune_search", settings["SIGNOFF_DIR"])
+    if len(rows) != 1:
+        raise BenchError("the search printed no bank code")
+    return int(rows[0]["code"])
 
 
 def main():
     try:
         settings = environment()
-        rows = []
-        for number, chain in enumerate(CHAINS):
-            rows += chain_run(settings, number, chain)
+        code = searched_code(settings)
+        codes = [near for near in (code - 1, code, code + 1) if 0 <= near <= 7]
+        points = [(near, vtune) for near in codes for vtune in STOP]
+        ends = side_by_side(lambda point: held_run(
+            settings, f"tune_code{point[0]}_vt{point[1]:g}", f"ticquad tuning end, code {point[0]} at VTUNE {point[1]:g} V",
+            point[0], point[1], STOP[point[1]])[1], points)
     except BenchError as error:
         return fail(error)
-
-    # Collect one frequency per code and tuning end
-    frequency = {(int(row["code"]), row["vt"]): 1 / row["period"] for row in rows if row["period"] > 0}
-    missing = [(code, vt) for code in range(8) for vt in (0.0, 1.8) if (code, vt) not in frequency]
-    if missing:
-        return fail(f"no frequency for code and VTUNE {missing}")
+    frequency = dict(zip(points, ends))
 
     # Take the code with the widest margin on both band edges
     margins = {}
-    for code in range(8):
-        low, high = frequency[(code, 0.0)], frequency[(code, 1.8)]
-        margins[code] = min(BAND_LOW_HZ - low, high - BAND_HIGH_HZ) / 1e6
-        print(f"tune: code {code} covers {low / 1e9:.4f} to {high / 1e9:.4f} GHz, margin {margins[code]:.1f} MHz")
+    for near in codes:
+        low, high = frequency[(near, 0.0)], frequency[(near, 1.8)]
+        margins[near] = min(BAND_LOW_HZ - low, high - BAND_HIGH_HZ) / 1e6
+        print(f"tune: code {near} covers {low / 1e9:.4f} to {high / 1e9:.4f} GHz, margin {margins[near]:.1f} MHz")
     best = max(margins, key=margins.get)
-    print(f"tune: code {best} has the widest margin")
+    print(f"tune: the search gave code {code}, and code {best} has the widest margin")
     print(f"band_margin_mhz = {margins[best]:.2f}")
     return 0
 
