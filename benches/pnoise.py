@@ -13,7 +13,6 @@ from bench_setup import (
     fail,
     macro_deck,
     run_ngspice,
-    side_by_side,
     subcircuit_lines,
     with_macro,
 )
@@ -304,7 +303,7 @@ def windows(segment):
 
 
 def transient_runs(settings, period, code, ports, gates):
-    """Write and run the unperturbed run, the injections and the held steps, one ngspice call each."""
+    """Write and run the unperturbed run, the injections and the held steps in one ngspice call."""
     folder = Path(settings["SIGNOFF_DIR"])
     injections, step, segments, stop = schedule(period)
 
@@ -355,19 +354,16 @@ def transient_runs(settings, period, code, ports, gates):
         body.append(f"ihold_{net} 0 {core_node(net, ports)} {pwl(points, 'hold%d' % held[GATE_DIVIDER['name']])}")
 
     vectors = ["v(xdut.ip)", "v(xdut.in)"] + [f"v({CORE}.{gate})" for gate in gates]
-
-    # The unperturbed run, the injections and the held steps go side by side
-    def transient(run):
-        control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
-                   f"alterparam code_a={code}", f"alterparam code_b={code}", f"alterparam code_c={code}",
-                   "alterparam search=1", f"alterparam inject={int(run == 1)}", f"alterparam hold1={int(run == 1)}",
-                   f"alterparam hold2={int(run == 2)}",
-                   "reset", f"tran 2p {stop:.6e} 0 5p", f"wrdata pnoise_{run}.txt {' '.join(vectors)}"]
-        deck = macro_deck(settings, f"ticquad charge injection and held steps, run {run}", SEARCH_SOURCES,
-                          "\n".join(body), "\n".join(control), options="reltol=1e-5 abstol=1e-14 vntol=1e-8")
-        run_ngspice(with_macro(deck, macro_path), f"pnoise_inject{run}", settings["SIGNOFF_DIR"])
-
-    side_by_side(transient, range(3))
+    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+               f"alterparam code_a={code}", f"alterparam code_b={code}", f"alterparam code_c={code}",
+               "alterparam search=1"]
+    for run in range(3):
+        control += [f"alterparam inject={int(run == 1)}", f"alterparam hold1={int(run == 1)}",
+                    f"alterparam hold2={int(run == 2)}",
+                    "reset", f"tran 2p {stop:.6e} 0 5p", f"wrdata pnoise_{run}.txt {' '.join(vectors)}"]
+    deck = macro_deck(settings, "ticquad charge injection and held steps", SEARCH_SOURCES, "\n".join(body),
+                      "\n".join(control), options="reltol=1e-5 abstol=1e-14 vntol=1e-8")
+    run_ngspice(with_macro(deck, macro_path), "pnoise_inject", settings["SIGNOFF_DIR"])
     return injections, step, segments, vectors
 
 
