@@ -92,7 +92,7 @@ Results
 -------
 
 The figures come from the ``signoff run signoff/ticquad.toml`` inside ``.ci/run`` on a clean
-clone of commit 3b94059, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V,
+clone of commit 43d8738, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), unless another run is named. In every
 transistor bench the QVCO core is its layout, extracted with wiring capacitance, and the other
 blocks are their schematics (view "extracted"). The model rows come from the model bench, which
@@ -117,34 +117,34 @@ compares the Verilog-A model with the same blocks. The worst corner is given.
      - 201.6 ns
      - ss_hot
      - extracted
-   * - Tuning margin over 2.400 to 2.4835 GHz
+   * - Tuning margin over 2.400 to 2.4835 GHz, tuning ends settled
      - at least 0 MHz
-     - 12.6 MHz
-     - ff_hot
+     - 24.3 MHz
+     - ss_cold
      - extracted
    * - I leads Q, VTUNE 0, 0.9 and 1.8 V
      - 85 to 95 deg
-     - 91.0 to 93.1 deg
+     - 90.9 to 93.5 deg
      - ss_hot
      - extracted
    * - I leads Q over 16 mismatch seeds, VTUNE 0 and 1.8 V
      - 85 to 95 deg
-     - 90.9 to 93.4 deg
+     - 90.7 to 93.4 deg
      - tt
      - extracted
    * - Phase noise at 1 MHz, estimate
      - at most -106 dBc/Hz
-     - -114.3 dBc/Hz
+     - -115.8 dBc/Hz
      - ff_hot
      - extracted
    * - Smallest swing at the mixer gates
      - at least 1.4 Vpp
-     - 1.68 Vpp
+     - 1.64 Vpp
      - ss_hot
      - extracted
    * - Active VDDA power
      - at most 22 mW
-     - 13.98 mW
+     - 15.01 mW
      - tt
      - extracted
    * - Power-down VDDA current, IREF off
@@ -154,17 +154,17 @@ compares the Verilog-A model with the same blocks. The worst corner is given.
      - extracted
    * - Bias release to tail within 2%
      - at most 50 ns
-     - 43.4 ns
+     - 42.0 ns
      - ss_cold
      - extracted
    * - Model frequency against the transistors at mid-tune, see Behavioural model
      - at most 1%
-     - 0.39%
+     - 0.15%
      - ss_cold
      - model
    * - Bank bit weights against the binary code
      - at most 10%
-     - 0.78%
+     - 0.79%
      - tt
      - extracted
    * - Sequencer testbench, failed checks
@@ -193,7 +193,8 @@ BIAS_OK falls, and a new wake-up then starts from the beginning.
 The plot shows the wake bench at tt (signoff sim at commit 8721a6a, 2026-12-24, plotted by
 doc/plot_datasheet.py as ``make datasheet-plots`` does): a first wake-up with EN just after a
 REFCLK edge, 600 ns of operation, 100 ns of power-down, and a second wake-up with IREF 20 ns
-after EN. The wake-up figure of that run was 201.6 ns. The LO pins are not valid before READY.
+after EN. The wake-up figure of that run was 201.6 ns, as in the CI run of 43d8738, which has the
+faster varactor bias that the plot's run predates. The LO pins are not valid before READY.
 While the buffers' self-bias settles they can sit high for tens of nanoseconds, and in the
 second wake-up they pulse before the oscillation has built up.
 
@@ -209,17 +210,24 @@ You select the bank code that covers the band at your corner, and a loop around 
 VTUNE. The curves below are the model's, fitted at each corner to the transistor runs of the
 model bench (see Behavioural model). Between the points of the fit they follow the model's
 tanh C-V curve, so read them as a guide to the code choice, and take the margins from the tuning
-row.
+row. That row times each end with the code and VTUNE held from the start, once the frequency
+has settled, for the code that the bank search picks and its two neighbours. The widest margins
+were 24.4 MHz (tt, code 4), 24.3 MHz (ss_cold, code 2), 27.6 MHz (ss_hot, code 2) and 28.5 MHz
+(ff_hot, code 5) in the CI run of 43d8738.
 
 .. image:: datasheet_tuning.png
+
+The curves were plotted from the record of ``make model-curves`` at commit 9a6c98f, before the
+faster varactor bias, and have not been made again. The model fitted in the CI run of 43d8738
+runs within 7 MHz of that record at mid-tune.
 
 Use a code that covers the band. At ss_hot, code 7 with VTUNE at 0 V does not oscillate: with
 the largest tank capacitance the loop gain is below one, and a kick rings down. The other codes
 have not been checked for start-up away from the band.
 
 At mid-tune (code 4, VTUNE 0.9 V) the transistors run at the frequencies below, and the
-model's curves give the tuning gain and the bank step there (``make model-curves``, commit
-9a6c98f, 2026-12-24). The gain is that of a slow change of VTUNE, with the varactor gates
+model's curves give the tuning gain and the bank step there (the model bench in the CI run of
+43d8738). The gain is that of a slow change of VTUNE, with the varactor gates
 settled, and it is largest at mid-tune because the C-V knee lies near it.
 
 .. list-table::
@@ -231,40 +239,43 @@ settled, and it is largest at mid-tune because the C-V knee lies near it.
      - Tuning gain at mid-tune
      - Bank step at mid-tune
    * - tt
-     - 2414.7 MHz
-     - 304 MHz/V
+     - 2414.1 MHz
+     - 303 MHz/V
      - 2.16%
    * - ss_cold
-     - 2379.0 MHz
-     - 174 MHz/V
-     - 2.42%
+     - 2378.5 MHz
+     - 192 MHz/V
+     - 2.41%
    * - ss_hot
-     - 2377.6 MHz
-     - 188 MHz/V
-     - 2.39%
+     - 2377.5 MHz
+     - 199 MHz/V
+     - 2.38%
    * - ff_hot
-     - 2448.0 MHz
-     - 224 MHz/V
+     - 2447.7 MHz
+     - 223 MHz/V
      - 1.93%
 
-After each wake-up the frequency at mid-tune moves by up to 1.1% before it settles. The swing
-pulls the varactor gates off their bias as it grows, and they return through their 4.9 kohm
-bias resistors with a time constant of 56 ns (ff_hot) to 104 ns (ss_cold). Started from its
-operating point at tt, code 4, VTUNE 0.9 V, with a 3 fC kick, the core ran at 2441.6 MHz 20 ns
-after the start and at 2414.7 MHz after 350 ns (the model bench's block deck, signoff sim on
-2026-12-24). The wake-up row is met, because READY rises only once the
-frequency is within 0.5% of its value 600 ns after EN, but a loop that locks the LO must follow
-this drift during the first few hundred nanoseconds of a packet.
+After each wake-up the frequency at mid-tune moves by a few tenths of a percent before it
+settles. The swing pulls the varactor gates off their bias as it grows, and they return through
+their 3.0 kohm bias resistors and the VVAR divider. Started from its operating point at ss_cold,
+code 4, VTUNE 0.9 V, with a 3 fC kick, the core ran at 2387.8 MHz 20 ns after the start and at
+2378.2 MHz after 200 ns, and moved less than 0.01% in 20 ns from 150 ns on (the model bench's
+block deck run by hand for 350 ns, 2026-12-24). Before the varactor bias was made faster, the
+same start at tt moved by 1.1% over 350 ns. The wake-up row is met, because READY rises only
+once the frequency is within 0.5% of its value 600 ns after EN, but a loop that locks the LO
+must follow this drift during the first 150 ns or so of a packet.
 
 Quadrature
 ----------
 
-I leads Q by 91.0 to 93.1 deg at the three VTUNE points of the quadrature row, over all four
-corners, with the drawn core extracted (CI run of 3b94059). The plot shows the lead of every mismatch sample of the
-record made by ``make mismatch`` (commit 69230e7, 2026-12-24): 64 seeds at tt and 16 at ss_cold
-and ff_hot, at VTUNE 0 and 1.8 V. The largest lead, 94.575 deg, is at ss_cold, VTUNE 0. That
-record was made before the sequencer waited for BIAS_OK, which does not change the steady state
-that the quadrature bench measures.
+I leads Q by 90.9 to 93.5 deg at the three VTUNE points of the quadrature row, over all four
+corners, with the drawn core extracted and the blocks in their normal state after the fast
+charge (CI run of 43d8738). Over the 16 mismatch seeds of the CI at tt it leads by 90.7 to
+93.4 deg. The plot shows the lead of every mismatch sample of the record made by ``make
+mismatch`` (commit 69230e7, 2026-12-24): 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE
+0 and 1.8 V, where the largest lead, 94.575 deg, is at ss_cold, VTUNE 0. That record is older
+than the present varactor bias and quadrature bench, which timed the lead during the fast
+charge, and has not been made again.
 
 .. image:: datasheet_quadrature.png
 
@@ -275,8 +286,8 @@ the two inductors as far apart as your floorplan allows.
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, -114.3 dBc/Hz at ff_hot, the worst corner,
-against the -106 dBc/Hz limit (CI run of 3b94059). ngspice has no periodic noise analysis and its
+The phase noise at 1 MHz offset is an estimate, -115.8 dBc/Hz at ff_hot, the worst corner,
+against the -106 dBc/Hz limit (CI run of 43d8738). ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate combines the impulse sensitivity function
 (ISF) of each noise source with its stationary density from ``.noise`` at the bias point, in
 Hajimiri's expression for the sideband noise. The mean of each ISF, which converts flicker noise
@@ -289,13 +300,13 @@ density at the core's port.
 The estimate has these limits. The densities are taken at the bias point and are not modulated
 by the swing, so the cyclostationary noise of the core devices is approximated. VDDA is not a
 source, and neither are the varactor gate resistors and the bank bias resistors on their own.
-VVAR is two thirds of VDDA from a divider, so noise on VDDA reaches the varactor gates, and you
-should keep VDDA clean at the offsets of interest.
+VVAR is two thirds of VDDA from a divider with a 0.47 kohm source, so noise on VDDA reaches the
+varactor gates, and you should keep VDDA clean at the offsets of interest.
 
 Power
 -----
 
-The figures are those of the CI run of 3b94059.
+The figures are those of the CI run of 43d8738.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +316,7 @@ The figures are those of the CI run of 3b94059.
      - Figure
      - Where
    * - Active, VDDA, LO into the mixer loads
-     - 13.98 mW, at most 22 mW
+     - 15.01 mW, at most 22 mW
      - tt
    * - Power-down, VDDA, IREF off
      - 0.062 uA, at most 1 uA
@@ -381,8 +392,7 @@ VTUNE 0.9 V and compares its frequency with the transistors at that point, which
 fit. Every transistor point starts from its operating point with the code and VTUNE held, and is
 timed once its frequency moves less than 0.01% in 20 ns.
 
-The bench's figures at each corner, from the record of ``make model-curves`` (commit 9a6c98f,
-2026-12-24), are below. The half-swing times are taken from EN, in the macro's wake-up for the
+The bench's figures at each corner, from the CI run of 43d8738, are below. The half-swing times are taken from EN, in the macro's wake-up for the
 transistors and in the model's own run for the model.
 
 .. list-table::
@@ -397,35 +407,35 @@ transistors and in the model's own run for the model.
      - Growth time constant
      - Half swing, model and transistors
    * - tt
-     - 2412.5 MHz
-     - 2414.7 MHz
-     - 0.09%
+     - 2410.8 MHz
+     - 2414.1 MHz
+     - 0.14%
      - 91.6 deg
-     - 2.07 ns
-     - 46.2 and 46.2 ns
+     - 2.17 ns
+     - 49.3 and 49.3 ns
    * - ss_cold
-     - 2388.3 MHz
-     - 2379.0 MHz
-     - 0.39%
+     - 2381.9 MHz
+     - 2378.5 MHz
+     - 0.15%
      - 92.6 deg
-     - 2.15 ns
-     - 59.7 and 59.6 ns
+     - 2.22 ns
+     - 56.0 and 55.9 ns
    * - ss_hot
-     - 2382.9 MHz
-     - 2377.6 MHz
-     - 0.22%
-     - 93.2 deg
-     - 7.81 ns
-     - 100.2 and 100.2 ns
-   * - ff_hot
-     - 2446.5 MHz
-     - 2448.0 MHz
+     - 2379.0 MHz
+     - 2377.5 MHz
      - 0.06%
+     - 93.2 deg
+     - 7.14 ns
+     - 100.9 and 100.9 ns
+   * - ff_hot
+     - 2445.7 MHz
+     - 2447.7 MHz
+     - 0.08%
      - 91.0 deg
-     - 2.66 ns
-     - 43.5 and 43.5 ns
+     - 2.81 ns
+     - 46.0 and 45.9 ns
 
 runs/model_curves.txt holds the fitted parameters of each corner, and the curves of the Tuning
 section. The model gives the settled frequency, so it leaves out the drift after a wake-up that
 the Tuning section describes, and between the fitted points its C-V curve is a tanh, which at
-ss_cold reads 0.39% high at mid-tune, where the knee is sharper and lower than at tt.
+ss_cold reads 0.15% high at mid-tune, where the knee is sharper and lower than at tt.

@@ -25,6 +25,7 @@ Slow wake-up of the gate and varactor bias
    to bring the tail within 2% after bias release, and the 21 kohm varactor gate resistors with
    the 5 pF coupling capacitors had a time constant of 110 ns. The resistors are now 2.4 kohm,
    4.9 kohm / 16.7 kohm and 4.9 kohm, and the tail settles in 34 to 44 ns at the four corners.
+   The varactor gate resistors are 3.0 kohm since Varactor gates settling after the start.
 
 Frequency drift on the second wake-up
    The varactor gates took their bias VVAR from a 3 x 30 kohm divider, a 20 kohm source for
@@ -34,6 +35,28 @@ Frequency drift on the second wake-up
    was still 0.9% high at the end of the run, so the function row failed at tt. The divider is
    now 3 x 2.1 kohm with a 30 um hvt switch, a 1.4 kohm source that draws 0.3 mA more, and the
    second wake-up settles within 0.5% 119 ns after EN at tt.
+
+Varactor gates settling after the start
+   As the swing grows it pulls the four varactor gates below VVAR, and with a 1.4 kohm VVAR
+   source and 4.9 kohm gate resistors against about 25 pF of gate nodes they came back in a
+   slow mode of 56 to 104 ns (ff, 85 C to ss, -40 C). At ss, -40 C, code 4, VTUNE 0.9 V the
+   frequency fell from 2390.3 MHz 20 ns after the start to 2378.8 MHz 320 ns after it and was
+   still moving, and the model bench needed 350 ns runs. With VVAR held by an ideal source the
+   same point moved less than 0.01% in 20 ns from 140 ns, so most of the slow mode was VVAR
+   itself, which the gates pulled down by 42 mV. The divider now draws three times the current
+   (3 x 0.70 kohm, a 0.47 kohm source, 0.57 mA more) and the gate resistors are 3.0 kohm (L = 2
+   um), and the same point moves less than 0.01% in 20 ns from 150 ns. With the divider change
+   alone it took 230 ns, and with six times the divider current 200 ns. The shorter resistors
+   load the tanks a little more, and the settled swing at ss, 85 C fell by 3.5% (block decks of
+   the model bench run by hand for 350 ns on the extracted core, 2026-12-24).
+
+Slow creep of held runs (open)
+   With VVAR and the varactor gates settled, a held block run still rises by about 0.006% in
+   20 ns at code 0, VTUNE 1.8 V, ss, -40 C, steadily from 50 to 320 ns, and by about 0.002% at
+   code 4, VTUNE 0.9 V (the same runs). That is inside the model bench's settling check, but it
+   is not five time constants. Its source has not been found. The filtered VTAIL and VBP lines,
+   whose filters hold for microseconds and are not bypassed in the block runs, where FAST is
+   low, and the off bank switches with their 20 kohm end bias are the likely ones.
 
 Bank switch voltages
    An off bank bit held its switch gate at 0 V while the bias resistors pulled both switch ends
@@ -136,19 +159,19 @@ Phase noise means from the injection window
 Held steps and the varactor gate common mode
    A held step at a core device moves the tank common mode, and the four varactor gates follow
    it through their coupling capacitors and relax back to VVAR with a time constant of about 60
-   ns (the 4.9 kohm gate resistors and the VVAR divider against 24 pF). Their common mode moves
-   the frequency by about -260 MHz/V, so a 20 uA step in an nfet read -75 kHz 10 ns after the
-   step and -95 kHz after 150 ns, still drifting. Waiting five time constants for each of 28
-   steps would have cost about 4 us of transient. The bench measures each step over two short
-   windows 10 to 16 ns after it (16 to 26 ns for the bias lines) and records the deviation of
-   the varactor gate common mode from the level that it takes at DC. The slope of frequency
-   against that deviation is fitted on a 45 ns step of VVAR in each direction, which moves the
-   gates by up to 1.2 mV, and every other step is taken back to zero deviation with it. A slope
-   fitted on all steps at once was tilted by the short windows that had not settled. On the
-   circuit before the bias line filters, at ff, 85 C, a 20 uA nfet step read -98 kHz this way
-   from windows 5 to 30 ns after the step, against -97 kHz extrapolated from a 150 ns hold. The
-   static value leaves out the part of the varactor gate path that still passes at 1 MHz (about
-   a third, in quadrature), which adds less than 0.3 dB on any source.
+   ns (the 4.9 kohm gate resistors and the VVAR divider of that time against 24 pF). Their
+   common mode moves the frequency by about -260 MHz/V, so a 20 uA step in an nfet read -75 kHz
+   10 ns after the step and -95 kHz after 150 ns, still drifting. Waiting five time constants
+   for each of 28 steps would have cost about 4 us of transient. The bench measures each step
+   over two short windows 10 to 16 ns after it (16 to 26 ns for the bias lines) and records the
+   deviation of the varactor gate common mode from the level that it takes at DC. The slope of
+   frequency against that deviation is fitted on a 45 ns step of VVAR in each direction, which
+   moves the gates by up to 1.2 mV, and every other step is taken back to zero deviation with
+   it. A slope fitted on all steps at once was tilted by the short windows that had not settled.
+   On the circuit before the bias line filters, at ff, 85 C, a 20 uA nfet step read -98 kHz this
+   way from windows 5 to 30 ns after the step, against -97 kHz extrapolated from a 150 ns hold.
+   The static value leaves out the part of the varactor gate path that still passes at 1 MHz
+   (about a third, in quadrature), which adds less than 0.3 dB on any source.
 
 Filters shorted in the phase noise runs
    The VTAIL and VBP filters of the bias cell hold their port for microseconds, so a series
@@ -169,6 +192,37 @@ Bank switching during a run
    searches only turn bits off during a run, and the tuning bench covers the codes in three such
    chains.
 
+Quadrature timed during the fast charge
+   The quadrature bench started the macro from EN and timed the lead from 80 to 99.5 ns, but
+   FAST stays high until the fourth REFCLK edge after BIAS_OK, about 105 ns after EN at tt
+   (BIAS_OK at 21.2 ns), so every quadrature and swing figure was one of the fast-charge state,
+   with the VTAIL and VBP filters bypassed and the second VVAR divider on. The lead was also
+   still moving there, by 0.7 deg from 54 to 96 ns at ss, -40 C, VTUNE 1.8 V. The bench now runs
+   the analog blocks from their operating point with the fast charge off, as the model bench
+   does, searches the bank code from that operating point, and starts the Q-leading mode 1 ns
+   into the run. The lead then stays within 0.05 deg from 40 to 240 ns after the kick (ss, -40
+   C, code 2, VTUNE 0 and 1.8 V, with the varactor bias of Varactor gates settling after the
+   start), so it is timed from 41 to 60.5 ns. A quadrature run is now 45 ns of search and 61 ns
+   of point, against 86 and 100 ns from EN. At tt the search picks code 3, which covers the
+   band by 8.7 MHz, where the widest margin is at code 4 (24.4 MHz, Tuning ends timed in a
+   transient). The search still times its ends a few nanoseconds after each step. The drawn
+   core's own bench (benches/core.sp, signoff/qvco_core.toml) still times its lead from 80 ns,
+   4 ns after its fast charge ends, and has not been moved.
+
+Tuning ends timed in a transient
+   The tuning bench timed both ends of every code over 20 cycles 4 ns after each step of a
+   run from EN, so the first code of each run was timed while the varactor gates were still
+   settling after the start, and every top end while they were settling after the VTUNE step.
+   With the faster varactor bias (QVCO core, Varactor gates settling after the start) the
+   first codes read up to 25 MHz lower at their top, and the margin at ff, 85 C fell from 12.6
+   to -7.4 MHz (the sign-off run of commit 049179d, stopped once its tuning runs had ended).
+   Held from the start, the same code 5 covers 2371.5 to 2557.1 MHz there, against 2371.5 to
+   2476.1 MHz in the transient. Each end is now a block run with the code and VTUNE held from
+   the start, 100 ns at VTUNE 0 and 200 ns at 1.8 V, timed once its frequency moves less than
+   0.01% in 20 ns, for the code of the bank search and its two neighbours. The margins are 24.4
+   MHz (tt), 24.3 MHz (ss, -40 C), 27.6 MHz (ss, 85 C) and 28.5 MHz (ff, 85 C) in signoff sim
+   of the tuning bench on 2026-12-24.
+
 Device voltages found by their nets
    The wake bench writes the largest difference between every two core nets, named as in the
    schematic, and the post reads the core's devices and their nets from the netlist that the run
@@ -178,35 +232,49 @@ Device voltages found by their nets
 CI time
    The CI run of 6d210d2 did not finish within its two hours: the macro's sign-off took 6610 s,
    and the planted coupling fault, which reran the twelve quadrature runs of the macro, was cut
-   off. A quadrature run of the macro took about 5 minutes and a phase noise run about 55,
-   eight runs at once. Most of that was the varactors written as one instance with m = 140:
-   ngspice runs the kit's varactor subcircuit about three times slower under m = 140 than
-   under vm = 140, which gives the same charge and current. On the vm extraction (Layout,
-   varactor mismatch in the extraction) the quad runs at ss_hot took 84 s and the phase noise
-   runs about 23 minutes (CI run of 518074d, eight runs at once), against 4 to 5 minutes for
-   the same quad runs on the m form in a signoff sim earlier the same day. The vm extraction
-   also retired the 32 runs of quad_units, the coupling fault is judged on the drawn core's own
-   bench, whose runs take about a minute, and .ci/run signs off the drawn core beside the
-   macro. The whole of .ci/run then took 2074 s, and 1800 s in the CI run of e324bb4, with the
-   varactor terminal capacitance added. The late-IREF wake-up, the logic bench, the reset test
-   and the stock flow of the sequencer added about 8 minutes of runs, and .ci/run took 1945 s
-   in the CI run of dc0e16f. Two cuts were tried and left out: reltol 3e-4
-   (Time step at the comparator clock), and a quadrature window of 60 to 74.5 ns in place of
-   80 to 99.5 ns, which read up to 0.34 deg lower at ss_cold, where the lock is still settling
-   (the same runs measured over both windows, signoff sim of the quad bench at ss_cold and
-   ff_hot, 2026-12-23).
-   The model bench added about 54 CPU minutes: seven block runs a corner, three of them 350 ns
-   long on the C-V knee because the varactor gates settle with a time constant of up to 104 ns
-   (Behavioural model). signoff starts its runs in the order of the rows, and model_agreement
-   comes after the quadrature rows in the locked limits, so the four model runs began about 33
-   minutes into the sign-off and, at 13 to 14 minutes each with their block runs one after
-   another, ended it alone: .ci/run took 3150 s at 3b94059. The block runs of the model and
-   bank benches now go four at a time, and .ci/run took 2796 s at eac4fdf, still over the 40
-   minutes. Two shorter forms were tried and left out: an exponential extrapolation of short
-   runs and a 20 ps largest time step (Behavioural model). The planted bank fault is judged on
-   the bank bench at tt rather than on the model's row, which would rerun the whole model bench
-   at four corners. A varactor gate bias that settles faster would shorten every run of the
-   model bench.
+   off. A quadrature run of the macro took about 5 minutes and a phase noise run about 55, eight
+   runs at once. Most of that was the varactors written as one instance with m = 140: ngspice
+   runs the kit's varactor subcircuit about three times slower under m = 140 than under vm =
+   140, which gives the same charge and current. On the vm extraction (Layout, varactor mismatch
+   in the extraction) the quad runs at ss_hot took 84 s and the phase noise runs about 23
+   minutes (CI run of 518074d, eight runs at once), against 4 to 5 minutes for the same quad
+   runs on the m form in a signoff sim earlier the same day. The vm extraction also retired the
+   32 runs of quad_units, the coupling fault is judged on the drawn core's own bench, whose runs
+   take about a minute, and .ci/run signs off the drawn core beside the macro. The whole of
+   .ci/run then took 2074 s, and 1800 s in the CI run of e324bb4, with the varactor terminal
+   capacitance added. The late-IREF wake-up, the logic bench, the reset test and the stock flow
+   of the sequencer added about 8 minutes of runs, and .ci/run took 1945 s in the CI run of
+   dc0e16f. Two cuts were tried and left out: reltol 3e-4 (Time step at the comparator clock),
+   and a quadrature window of 60 to 74.5 ns in place of 80 to 99.5 ns, which read up to 0.34 deg
+   lower at ss_cold, where the lock is still settling (the same runs measured over both windows,
+   signoff sim of the quad bench at ss_cold and ff_hot, 2026-12-23). The model bench added about
+   54 CPU minutes: seven block runs a corner, three of them 350 ns long on the C-V knee because
+   the varactor gates settle with a time constant of up to 104 ns (Behavioural model). signoff
+   starts its runs in the order of the rows, and model_agreement comes after the quadrature rows
+   in the locked limits, so the four model runs began about 33 minutes into the sign-off and, at
+   13 to 14 minutes each with their block runs one after another, ended it alone: .ci/run took
+   3150 s at 3b94059. The block runs of the model and bank benches now go four at a time, and
+   .ci/run took 2796 s at eac4fdf, still over the 40 minutes. Two shorter forms were tried and
+   left out: an exponential extrapolation of short runs and a 20 ps largest time step
+   (Behavioural model). The planted bank fault is judged on the bank bench at tt rather than on
+   the model's row, which would rerun the whole model bench at four corners. A varactor gate
+   bias that settles faster would shorten every run of the model bench. The faster varactor bias
+   (QVCO core, Varactor gates settling after the start) let the model bench's knee and top
+   points run 200 ns in place of 350 and 220 ns. The quadrature bench moved to the blocks from
+   their operating point (Quadrature timed during the fast charge), with 45 ns of search and 61
+   ns of point in place of 86 and 100 ns, which took its 48 runs from about 75 to 33 CPU
+   minutes, and every block run of a command bench now goes at once. The held tuning ends
+   (Tuning ends timed in a transient) cost about 13 CPU minutes more than the transient. .ci/run
+   then took 2447 s at 311b12d. The late-IREF run, 6 minutes long, still ended the sign-off,
+   because its rows came late among the project's own. With them first, and the three transients
+   of the phase noise bench side by side, .ci/run took 2878 s at adc4923: the phase noise runs
+   then held twelve processes beside the four wake runs on eight cores, and the wake runs took
+   27 minutes in place of 14. The transients went back to one after another, and .ci/run took
+   2476 s at 43d8738, with the late-IREF rows first. The runs add up to about 250 CPU minutes,
+   about 31 minutes of eight busy cores, so .ci/run stays near or over its 40-minute target. The
+   phase noise and wake benches, about 68 and 44 CPU minutes, are now the largest, and their
+   length is set by the injections of the estimate and by the 600 ns after EN that the wake-up
+   row measures against.
 
 Wake-up sequencer
 -----------------
@@ -443,7 +511,8 @@ Model fit timed before the varactor gates settled
    its operating point with the bias on and the code and VTUNE held, and times it at the end of
    a run long enough that its frequency moves less than 0.01% in 20 ns (350 ns on the knee),
    and fails otherwise. Checked once against a 600 ns run at ss, -40 C, the mid-tune point at
-   350 ns was within 0.01%.
+   350 ns was within 0.01%. With the faster varactor bias (QVCO core, Varactor gates settling
+   after the start) the knee and top points run 200 ns.
 
 No oscillation at code 7, VTUNE 0, ss_hot (open)
    The model bench first took its bank step at VTUNE 0, and at ss, 85 C code 7 never crossed
@@ -460,8 +529,10 @@ No oscillation at code 7, VTUNE 0, ss_hot (open)
 Flat end timed too early
    The top of the varactor curve (code 0, VTUNE 1.8 V) first ran 80 ns and moved 0.013% in its
    last 20 ns at tt, so the bench's settling check stopped it. At ss, -40 C the same point
-   moved 0.0100% at 160 ns, on the limit. It now runs 220 ns and moved at most 0.005%
-   (signoff sim of the model bench, 2026-12-24).
+   moved 0.0100% at 160 ns, on the limit. It then ran 220 ns and moved at most 0.005%
+   (signoff sim of the model bench, 2026-12-24). With the faster varactor bias it was tried at
+   160 ns, where it moved 0.0092% at ss, -40 C, still creeping (QVCO core, Slow creep of held
+   runs), and it runs 200 ns.
 
 Wake-up run too short at ss_hot
    The model's wake-up run first stopped 75 ns after EN with no kick, and at ss, 85 C the swing
@@ -482,11 +553,12 @@ Time step of the block runs
 
 Symmetric C-V curve at the knee
    The model describes the varactors with one tanh fitted through VTUNE 0, 0.6, 1.2 and 1.8 V.
-   At ss, -40 C the knee is sharper and lower (its centre fits at 0.72 V with a width of
-   0.20 V, against 0.93 V and 0.26 V at tt), so the model reads 0.39% high at mid-tune, against
-   0.09% at tt and 0.06% at ff, 85 C (runs/model_curves.txt, commit 9a6c98f). The row is met,
-   and the tuning curves between the fitted points are the model's and no closer. With the bank
-   step taken at VTUNE 0 the same fit read 0.69% high at ss, -40 C.
+   At ss, -40 C the knee is sharper and lower (its centre fits at 0.72 V with a width of 0.20 V,
+   against 0.93 V and 0.26 V at tt), so the model reads 0.39% high at mid-tune, against 0.09% at
+   tt and 0.06% at ff, 85 C (runs/model_curves.txt, commit 9a6c98f), and 0.15% since the faster
+   varactor bias (CI run of 43d8738). The row is met, and the tuning curves between the fitted
+   points are the model's and no closer. With the bank step taken at VTUNE 0 the same fit read
+   0.69% high at ss, -40 C.
 
 Reserved word in Verilog-A
    A parameter named edge stopped OpenVAF, since edge is a keyword of the language. It is

@@ -11,7 +11,8 @@ rows 19 to 26, the repairs found when the first circuit was read, those of the s
 have run on the extracted core since commit 3534810. Rows 27 and 28, the repairs found when the
 drawn core was read, give the same run on commit dc0e16f, on 2026-12-24, whose figures the
 README gives too. Rows 29 and 30 were found when the behavioural model was built, and give the
-runs named in them.
+runs named in them. Rows 31 to 33 were found while the CI time was cut, and give the same run on
+commit 43d8738, on 2026-12-24, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +265,7 @@ runs named in them.
        and a comparison made that early hold the model to a frequency the macro leaves.
      - The model bench starts each transistor point from its operating point with the code and
        VTUNE held, times it once its frequency moves less than 0.01% in 20 ns (350 ns on the
-       C-V knee), and fails otherwise. The comparison point, code 4 at VTUNE 0.9 V, is not in
+       C-V knee, 200 ns since row 31), and fails otherwise. The comparison point, code 4 at VTUNE 0.9 V, is not in
        the fit. The datasheet gives the drift after a wake-up.
      - model_agreement: 0.09% (tt), 0.39% (ss_cold), 0.22% (ss_hot) and 0.06% (ff_hot), every
        point moving at most 0.0085% in its last 20 ns (runs/model_curves.txt, commit 9a6c98f,
@@ -282,3 +283,37 @@ runs named in them.
        the fault the model's bank step at mid-tune moves from 2.16% to 2.46% and its error at
        code 4 from 0.09% to 1.43% (signoff sim of the bank and model benches at tt on a patched
        copy, 2026-12-24).
+   * - 31
+     - high
+     - As the swing grows it pulls the four varactor gates below VVAR, and VVAR, taken from a
+       1.4 kohm divider, was pulled down with them by 42 mV. Gates and VVAR came back in a slow
+       mode of 56 to 104 ns, so at ss_cold, code 4, VTUNE 0.9 V the LO fell from 2390.3 MHz 20
+       ns after a start to 2378.8 MHz 320 ns after it and was still moving. Every bench that
+       times a frequency after a start needed runs of several hundred nanoseconds.
+     - VVAR comes from a divider of three times the current (0.47 kohm source, 0.57 mA more),
+       and the varactor gate resistors are 3.0 kohm (L = 2 um), redrawn in the core.
+     - Held block runs at ss_cold by hand: the same point moves less than 0.01% in 20 ns from
+       150 ns after the start. The model bench's knee points now run 200 ns, and
+       model_agreement reads 0.06% (ss_hot) to 0.15% (ss_cold). The core's LVS and DRC hold (qvco_core.toml in the same
+       CI run).
+   * - 32
+     - high
+     - The quadrature bench started the macro from EN and timed the lead from 80 to 99.5 ns,
+       but FAST stays high until the fourth REFCLK edge after BIAS_OK, about 105 ns after EN at
+       tt, so the quadrature and swing rows judged the fast-charge state, with the bias line
+       filters bypassed. The lead was still moving there, by 0.7 deg from 54 to 96 ns at
+       ss_cold, VTUNE 1.8 V.
+     - The bench runs the analog blocks from their operating point with the fast charge off,
+       searches the bank code there and starts the Q-leading mode 1 ns into the run.
+     - quadrature 90.9 to 93.5 deg (ss_hot the highest), quadrature_mismatch 90.7 to 93.4 deg at tt, swing
+       at least 1.64 Vpp (ss_hot). Held to 240 ns at
+       ss_cold, code 2, the lead stays within 0.05 deg from 40 ns after the kick.
+   * - 33
+     - high
+     - The tuning bench timed each end 4 ns after a step inside a run from EN, so its first
+       code was timed while the varactor gates settled after the start and every top end while
+       they settled after the VTUNE step. With the faster varactor bias of row 31 the margin at
+       ff_hot read -7.4 MHz, where code 5 held from the start covers 2371.5 to 2557.1 MHz.
+     - Each end is a block run with the code and VTUNE held from the start, timed once its
+       frequency moves less than 0.01% in 20 ns, for the searched code and its neighbours.
+     - tuning: 24.3 MHz (ss_cold) to 28.5 MHz (ff_hot).

@@ -18,37 +18,37 @@ ticquad is a 2.4 GHz quadrature LO hard macro on SKY130 for a receiver that slee
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 3b94059, on 2026-12-24, which gave the same figures as the CI run of dc0e16f on every row that both had, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
+Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci/run` on a clean clone of commit 43d8738, on 2026-12-24, at the four corners tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The QVCO core in every bench is its layout, extracted with wiring capacitance (layout/qvco_core.tcl), and the other blocks are their schematics; signoff's table marks the rows "met on the schematic", and its notes name the blocks that it simulated from their schematics, every block but qvco_core. The worst corner is given. The phase noise is an estimate from the impulse sensitivity function, as the specification asks: Gamma means from static frequency shifts, harmonics from charge injection, and the bias lines as sources of their own.
 
 | Row | Limit | Worst figure | Where |
 | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner |
-| Tuning margin over 2.400 to 2.4835 GHz | at least 0 MHz | 12.6 MHz | ff_hot |
-| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -114.3 dBc/Hz | ff_hot |
-| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 91.0 to 93.1 deg | ss_hot |
-| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.9 to 93.4 deg | tt |
-| I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.6 to 92.8 deg | ss_hot |
+| Tuning margin over 2.400 to 2.4835 GHz, tuning ends settled | at least 0 MHz | 24.3 MHz | ss_cold |
+| Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -115.8 dBc/Hz | ff_hot |
+| I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.9 to 93.5 deg | ss_hot |
+| I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.4 deg | tt |
+| I leads Q at the tank nodes of the drawn core alone, Q-leading start (signoff/qvco_core.toml) | 85 to 95 deg | 91.8 to 92.9 deg | ss_cold |
 | Wake-up, EN to READY with frequency settled | at most 250 ns | 201.6 ns | ss_hot |
 | Power-down VDDA current, IREF off | at most 1 uA | 0.062 uA | ff_hot |
-| Active VDDA power | at most 22 mW | 13.98 mW | tt |
-| Smallest swing at the mixer gates | at least 1.4 Vpp | 1.68 Vpp | ss_hot |
-| Bias release to tail within 2% | at most 50 ns | 43.4 ns | ss_cold |
-| Behavioural model frequency against the transistors at mid-tune | at most 1% | 0.39% | ss_cold |
-| Bank bit weights against the binary code (tt) | at most 10% | 0.78% | tt |
+| Active VDDA power | at most 22 mW | 15.01 mW | tt |
+| Smallest swing at the mixer gates | at least 1.4 Vpp | 1.64 Vpp | ss_hot |
+| Bias release to tail within 2% | at most 50 ns | 42.0 ns | ss_cold |
+| Behavioural model frequency against the transistors at mid-tune | at most 1% | 0.15% | ss_cold |
+| Bank bit weights against the binary code (tt) | at most 10% | 0.79% | tt |
 | Sequencer testbench, failed checks | 0 | 0 | RTL in Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | RTL in Icarus |
 | Sequencer through the stock flow, routing and DRC violations | 0 | 0 | sky130hd |
 | Sequencer worst setup or hold slack, 5% derate | at least 0 ns | 0.635 ns (slow), 0.154 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 |
 | Wake-up, stretch | 160 ns | 201.6 ns, missed | ss_hot |
-| Phase noise, stretch | -112 dBc/Hz | -114.3 dBc/Hz | ff_hot |
+| Phase noise, stretch | -112 dBc/Hz | -115.8 dBc/Hz | ff_hot |
 
 The kit's varactor model spreads its mismatch over its vm units only, so the macro's benches simulate an extraction with each varactor written with vm = 140, against an LVS netlist written the same way (layout/extract.tcl, mk/layout.mk). Until commit 47212ab the extraction wrote m = 140, which gives all 140 units the draw of one unit, and in the CI run of 3534810 the quadrature_mismatch row read 83.4 to 104.7 deg (design notes, Layout).
 
-Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and 1.923 V over a wake-up with IREF 129 ns after EN, which runs at ff_hot only, both at most 1.95 V, the kit's rating for 1.8 V devices; the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 63.1 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
+Rows of the project's own, in the same run: the largest gate, drain and source voltage difference of any core device over both wake-ups, 1.929 V at ff_hot, and 1.922 V over a wake-up with IREF 129 ns after EN, which runs at ff_hot only, both at most 1.95 V, the kit's rating for 1.8 V devices; the detector's margin at zero swing, 38.9 mV at ff_hot (at least 29 mV, five sigma of the comparator's spread), and at the smallest final swing, 58.9 mV at ss_hot (at least 33 mV); READY low in a wake-up with both tanks damped, over 16 seeds, and with no IREF; READY rising only with the LO valid when IREF arrives 129 ns after EN (ff_hot); VDDD current in power-down with REFCLK running, 0.89 uA at ff_hot (at most 1.2 uA); gated REFCLK pulses at least 12.5 ns. `make crossings` ran the block benches, the quadrature bench, one wake-up and one wake-up with IREF late at eight crossings of the supply, temperature, process and passive ranges, on the extracted core (runs/crossings.txt, commit 5a51146, 2026-12-24, before the varactor bias, the quadrature bench and the tuning bench of commits 59fbf02 to 311b12d). Every row was met but one: bias_start read 51.12 ns at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V with low resistors and capacitors, against at most 50 ns, because the tail current overshoots by 2.8% there. It stays open in signoff/pending with the three widths of the VTAIL pass that were tried (design notes, Bias cell).
 
-The behavioural model (model/ticquad.va, Verilog-A through OpenVAF) gives the frequency against VTUNE and bank code, the start-up envelope after EN and the quadrature lead. The model bench fits it at each corner to block runs of the macro's analog blocks, with each frequency timed once it has settled, and compares it with the transistors at code 4, VTUNE 0.9 V, a point outside the fit. The record of `make model-curves` (runs/model_curves.txt, commit 9a6c98f, 2026-12-24) holds the same model figures, with the fitted parameters and the curves. The datasheet (doc/datasheet.rst) describes the macro for its user, with the tuning curves, the wake-up and the quadrature over the mismatch sample.
+The behavioural model (model/ticquad.va, Verilog-A through OpenVAF) gives the frequency against VTUNE and bank code, the start-up envelope after EN and the quadrature lead. The model bench fits it at each corner to block runs of the macro's analog blocks, with each frequency timed once it has settled, and compares it with the transistors at code 4, VTUNE 0.9 V, a point outside the fit. The record of `make model-curves` (runs/model_curves.txt) holds the model fitted at each corner, with its parameters and curves. The datasheet (doc/datasheet.rst) describes the macro for its user, with the tuning curves, the wake-up and the quadrature over the mismatch sample.
 
-Four planted faults are checked by CI: the count that ignores det fails logic_bench, the two coupling faults of the drawn core fail its LVS and its quadrature row, and the bank LSB drawn at the size of bit 1 fails bank_weights (86.2% at tt in that CI run; in signoff sim on a patched copy it also moves the model's bank step at mid-tune from 2.16% to 2.46% and its error at code 4 from 0.09% to 1.43%).
+Four planted faults are checked by CI: the count that ignores det fails logic_bench, the two coupling faults of the drawn core fail its LVS and its quadrature row, and the bank LSB drawn at the size of bit 1 fails bank_weights (86.2% at tt in that CI run; in signoff sim on a patched copy of commit 3b94059 it also moved the model's bank step at mid-tune from 2.16% to 2.46% and its error at code 4 from 0.09% to 1.43%).
 
 ## Ports
 
@@ -91,7 +91,7 @@ Run the tests:
 Four records are made outside CI, each with the commit and date of its run:
 
 - `make crossings` runs the block benches (bias, sleep, noiref, damped, clock_gate, det_offset) and the quadrature bench at the eight crossings of signoff/offline/crossings.toml, the wake bench once at ss, -40 C, 1.71 V with low resistors and capacitors, and the late_iref bench once at ff, 85 C, VDDA 1.89 V, VDDD 1.71 V, where BIAS_OK rises soonest, into runs/crossings.txt. In its record READY rose 195.6 ns after the late IREF with the LO valid, and with no IREF the comparator never decided 1 at any crossing.
-- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-24 (commit 69230e7): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot (the largest, 94.575 deg, at ss_cold, VTUNE 0, sample 13), with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.78 deg; the smallest swing at the mixer gates 1.676 Vpp (ss_cold); wake 176.62 to 176.63 ns over the 8 seeds at ss_hot, a sigma of 0.0024 ns, with function 1 in each. Every row of the record was met. That record was made before the sequencer waited for BIAS_OK, and has not been made again since.
+- `make mismatch` runs quad over 64 seeds at tt and 16 at ss_cold and ff_hot, at VTUNE 0 and 1.8 V, and wake over 8 seeds at ss_hot (signoff/offline/mismatch.toml), into runs/mismatch.txt with every sample's figure, on the extracted core. Its record of 2026-12-24 (commit 69230e7): I leads Q by 90.2 to 94.6 deg over the 64 values at ss_cold and ff_hot (the largest, 94.575 deg, at ss_cold, VTUNE 0, sample 13), with a sigma of at most 1.02 deg for each corner and VTUNE, and by 90.2 to 93.6 deg over the 128 values at tt, with a sigma of at most 0.78 deg; the smallest swing at the mixer gates 1.676 Vpp (ss_cold); wake 176.62 to 176.63 ns over the 8 seeds at ss_hot, a sigma of 0.0024 ns, with function 1 in each. Every row of the record was met. That record was made before the sequencer waited for BIAS_OK and before the quadrature bench ran the blocks from their operating point (commit 049179d), and has not been made again since.
 - `make model-curves` runs the model bench at the four corners and records, with all that signoff printed, the frequency of the model fitted at each corner for every bank code at VTUNE 0 to 1.8 V in 0.1 V steps, in runs/model_curves.txt. The datasheet's tuning curves are plotted from it.
 - `make kick-scaling` reruns the wake bench at tt with the start-up kick scaled by 0.1 and 10 and records wake_ns in runs/kick_scaling.txt. The kick moves nothing, because the bias release starts the oscillation; the design notes say so under Benches, with the wake-up that a start from noise alone would give.
 
@@ -101,13 +101,13 @@ Four records are made outside CI, each with the commit and date of its run:
 
 | Bench | Form | Content | Wall time a run | Runs in CI | CPU minutes in CI |
 | --- | --- | --- | --- | --- | --- |
-| quad | deck with post | Bank search, then the macro started in the Q-leading mode, I lead and swing | 1.8 min | 48 | 75 |
-| model | command | Model fit from held block runs (code 0 at four VTUNE points, code 7, the mid-tune point) and a wake-up of the macro, run four at a time, then the compiled model at mid-tune and along VTUNE | 10.5 min | 4 | about 54 |
+| quad | command | Bank search, then the analog blocks from their operating point started in the Q-leading mode, I lead and swing | 0.8 min | 48 | 33 |
+| model | command | Model fit from held block runs (code 0 at four VTUNE points, code 7, the mid-tune point) and a wake-up of the macro, all at once, then the compiled model at mid-tune and along VTUNE | 6.3 min | 4 | about 44 |
 | pnoise | command | Bias point, densities from .noise, held DC steps for the means, charge injection for the harmonics, bias-line densities | 18 min | 4 | 68 |
 | wake | deck with post | Bank search, then two wake-ups of the whole macro with the sequencer in d_cosim, and the core's device voltages | 12 min | 4 | 44 |
-| tune | command | Every bank code at VTUNE 0 and 1.8 V, in three runs | 5.0 min | 4 | 18 |
+| tune | command | Bank search on the blocks, then the searched code and its two neighbours held at VTUNE 0 and 1.8 V, all at once | 6.0 min | 4 | about 31 |
 | late_iref | deck with post | Bank search, then one wake-up with IREF 129 ns after EN, the LO at READY and the core's device voltages | 5.9 min | 1 | 6 |
-| bank | command | Frequency of codes 0, 1, 2, 4 and 7 at VTUNE 0, run four at a time, bit weights | 5.0 min | 1, and 1 under the planted bank fault | about 7 |
+| bank | command | Frequency of codes 0, 1, 2, 4 and 7 at VTUNE 0, all at once, bit weights | 1.8 min | 1, and 1 under the planted bank fault | about 8 |
 | damped | deck | Wake-up with both tanks damped, over 16 mismatch seeds | 20 s | 16 | 5 |
 | core (qvco_core.toml) | deck with post | The extracted core alone with its inductors, bias and loads, Q-leading start | 62 s | 4, and 4 under the planted coupling fault | 4, and about 4 |
 | det_offset | deck | Detector trip point at rest on the wake-up's tank common mode | 47 s | 4 | 3 |
@@ -119,7 +119,7 @@ Four records are made outside CI, each with the commit and date of its run:
 | logic | command | Self-checking sequencer testbench around a model of the analog side, and the reset test, in Icarus | under 1 s | 1, and 1 under the planted logic fault | under 0.1 |
 | seq | deck | Sequencer in d_cosim: normal, short EN low, REFCLK stopped | under 1 s | 1 | under 0.1 |
 
-The times are those of the sign-off run above, taken from the run folders' file times: the longest single run of each bench, and the sum over its runs, one thread each, with eight runs at once on an 8-core machine. The runs add up to about 231 minutes. The model and bank rows are from the CI run of eac4fdf, where the model bench's block runs went four at a time (13.5 minutes of CPU a run, one after another, in signoff sim). The whole of `.ci/run`, with the three planted faults, took 1945 s on 8 cores and 226 CPU minutes of user and system time at dc0e16f. With the model bench, the bank bench and the fourth planted fault it took 3150 s at 3b94059 and 2796 s (46.6 minutes) at eac4fdf, on a clean clone with an empty HOME, so `.ci/run` is over its 40-minute target. The model bench adds about 54 CPU minutes, because every frequency of its fit is timed after the varactor gates settle (350 ns on the C-V knee), and signoff starts it after the quadrature runs, since its row comes late in the locked limits, so its runs end the sign-off. The design notes (CI time) give what was tried.
+The times are those of the sign-off run of 311b12d, whose benches are those of the run above, taken from the run folders' file times: the longest single run of each bench, and the sum over its runs, one thread each, with eight runs at once on an 8-core machine. For the model, tune and bank benches, whose block runs go all at once inside a run, the CPU minutes are estimates from their runs alone in signoff sim. The runs add up to about 250 CPU minutes. The whole of `.ci/run` took 2796 s (46.6 minutes) at eac4fdf, 2447 s at 311b12d, with the faster varactor bias, the quadrature bench on the blocks and the held tuning ends, and 2476 s at 43d8738, on a clean clone with an empty HOME, so it is still near or over its 40-minute target. The design notes (CI time) give what was tried and what is left.
 
 ## Layout of the tree
 
