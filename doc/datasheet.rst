@@ -55,7 +55,8 @@ Pins
      - Enable, asynchronous to REFCLK, low for power-down
    * - READY
      - output
-     - High while I/Q are valid, falls with EN through a gate
+     - Rises once I/Q are valid after EN, and falls with EN through a gate or when IREF is lost.
+       It does not watch the LO after it rises.
    * - VTUNE
      - input
      - Varactor control, 0 to 1.8 V
@@ -117,7 +118,8 @@ compares the Verilog-A model with the same blocks. The worst corner is given.
      - 201.6 ns
      - ss_hot
      - extracted
-   * - Tuning margin over 2.400 to 2.4835 GHz, tuning ends settled
+   * - Tuning margin over 2.400 to 2.4835 GHz, ends timed 100 ns (VTUNE 0) and 200 ns (1.8 V)
+       into a held run
      - at least 0 MHz
      - 24.3 MHz
      - ss_cold
@@ -210,10 +212,13 @@ You select the bank code that covers the band at your corner, and a loop around 
 VTUNE. The curves below are the model's, fitted at each corner to the transistor runs of the
 model bench (see Behavioural model). Between the points of the fit they follow the model's
 tanh C-V curve, so read them as a guide to the code choice, and take the margins from the tuning
-row. That row times each end with the code and VTUNE held from the start, once the frequency
-has settled, for the code that the bank search picks and its two neighbours. The widest margins
-were 24.4 MHz (tt, code 4), 24.3 MHz (ss_cold, code 2), 27.6 MHz (ss_hot, code 2) and 28.5 MHz
-(ff_hot, code 5) in the CI run of 43d8738.
+row. That row times each end with the code and VTUNE held from the start, 100 ns (VTUNE 0) and
+200 ns (1.8 V) into the run, for the code that the bank search picks and its two neighbours. The
+frequency is then still rising slowly, because the pfet gate bias VBP settles through its filter
+over microseconds. After a wake-up the fast charge leaves VBP near its final level, so the low
+end of each code runs higher than the row reads, and a margin set by the low end is smaller than
+the one given. The widest margins were 24.4 MHz (tt, code 4), 24.3 MHz (ss_cold, code 2),
+27.6 MHz (ss_hot, code 2) and 28.5 MHz (ff_hot, code 5) in the CI run of 43d8738.
 
 .. image:: datasheet_tuning.png
 

@@ -317,3 +317,9 @@ commit 43d8738, on 2026-12-24, unless another run is named.
      - Each end is a block run with the code and VTUNE held from the start, timed once its
        frequency moves less than 0.01% in 20 ns, for the searched code and its neighbours.
      - tuning: 24.3 MHz (ss_cold) to 28.5 MHz (ff_hot).
+   * - 34
+     - low
+     - Margins were called settled while VBP still creeps, and READY was described as
+       watching the LO after it rises.
+     - Documents give the end times and the VBP creep, and say READY does not watch the LO.
+     - Documents only.

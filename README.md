@@ -23,7 +23,7 @@ Every figure below comes from the `signoff run signoff/ticquad.toml` inside `.ci
 | Row | Limit | Worst figure | Where |
 | --- | --- | --- | --- |
 | Function of the whole macro | 1 | 1 | every corner |
-| Tuning margin over 2.400 to 2.4835 GHz, tuning ends settled | at least 0 MHz | 24.3 MHz | ss_cold |
+| Tuning margin over 2.400 to 2.4835 GHz, ends timed 100 ns (VTUNE 0) and 200 ns (1.8 V) into a held run | at least 0 MHz | 24.3 MHz | ss_cold |
 | Phase noise at 1 MHz, estimate | at most -106 dBc/Hz | -115.8 dBc/Hz | ff_hot |
 | I leads Q, Q-leading start, VTUNE 0, 0.9, 1.8 V | 85 to 95 deg | 90.9 to 93.5 deg | ss_hot |
 | I leads Q, 16 mismatch seeds, VTUNE 0 and 1.8 V | 85 to 95 deg | 90.7 to 93.4 deg | tt |
@@ -59,7 +59,7 @@ Four planted faults are checked by CI: the count that ignores det fails logic_be
 | IREF | input | 20 uA reference current into the macro, off in power-down, present within 20 ns of EN for the 250 ns wake-up |
 | REFCLK | input | 40 MHz reference clock |
 | EN | input | Enable, asynchronous to REFCLK, low for power-down |
-| READY | output | High while I/Q are valid, falls with EN through a gate |
+| READY | output | Rises once I/Q are valid after EN, and falls with EN through a gate or when IREF is lost. It does not watch the LO after it rises. |
 | VTUNE | input | Varactor control, 0 to 1.8 V |
 | BANK0 to BANK2 | input | Static capacitor bank code |
 | LO_IP, LO_IN, LO_QP, LO_QN | output | Mixer gate drives, held low in power-down |
