@@ -18,10 +18,11 @@ from bench_setup import (
 BAND_LOW_HZ = 2.400e9
 BAND_HIGH_HZ = 2.4835e9
 
-# Each tuning end is a run of the blocks with the code and VTUNE held from the start, timed once
-# its frequency moves less than 0.01% in 20 ns, which takes longer at VTUNE 1.8 V. Only the
-# searched code and its two neighbours are run, because every other code misses the band by
-# more than a bank step.
+# Each tuning end is a run of the blocks with the code and VTUNE held from the start, timed at
+# STOP, where its frequency must move less than 0.01% in 20 ns. VBP is still charging through
+# its filter there, so a low end reads below that of a wake-up (design notes, Slow creep of held
+# runs). Only the searched code and its two neighbours are run, because every other code misses
+# the band by more than a bank step.
 STOP = {0.0: 100e-9, 1.8: 200e-9}
 
 

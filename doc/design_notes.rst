@@ -53,10 +53,19 @@ Varactor gates settling after the start
 Slow creep of held runs (open)
    With VVAR and the varactor gates settled, a held block run still rises by about 0.006% in
    20 ns at code 0, VTUNE 1.8 V, ss, -40 C, steadily from 50 to 320 ns, and by about 0.002% at
-   code 4, VTUNE 0.9 V (the same runs). That is inside the model bench's settling check, but it
-   is not five time constants. Its source has not been found. The filtered VTAIL and VBP lines,
-   whose filters hold for microseconds and are not bypassed in the block runs, where FAST is
-   low, and the off bank switches with their 20 kohm end bias are the likely ones.
+   code 4, VTUNE 0.9 V (the same runs). That is inside the settling check of the model and
+   tuning benches, but it is not five time constants. Most of it is VBP. The block runs start
+   from the bias-on operating point with the fast charge off, and VBP then charges through its
+   filter for microseconds. At ss, -40 C, code 2, VTUNE 0, the tuning bench's deck run for 1 us
+   rose from 2375.6 MHz at 90 to 100 ns to 2377.9 MHz at 990 to 1000 ns, while VBP rose from
+   0.174 to 0.194 V. With VBP held at 0.194 V by a source, the same deck moved only from 2378.2
+   to 2378.5 MHz between 90 and 300 ns. A wake-up of the whole macro from EN at the same code
+   and VTUNE (the wake bench's deck with one wake-up) had VBP at 0.250 V from 70 ns after EN,
+   and the frequency stayed at 2382.1 to 2382.4 MHz from 70 to 990 ns after EN, a low-end
+   margin of 17.6 MHz against the 24.3 MHz that the tuning row reads there (decks of the
+   tuning and wake benches run by hand at commit 4fe267c, 2026-12-25). The tuning row therefore
+   times the low end before VBP settles, and the datasheet says so. The block runs are left as
+   they are, and the rest of the creep, with VBP held, has no known source.
 
 Bank switch voltages
    An off bank bit held its switch gate at 0 V while the bias resistors pulled both switch ends
